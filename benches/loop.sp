@@ -1,0 +1,34 @@
+Watcap whole loop, fixed pairs at x = +0.25 then -0.25
+.include references.inc
+.include ../circuits/watcap.spice
+.include sequencer_cosim.spice
+.param c0=4.83p swap=30
+Vtest test 0 0
+Vpol pol 0 0
+xdut vdd 0 vddd clk rst_n test pol vcm vrefp vrefn e1 e2 pm vout watcap
+
+* fixed pairs, the second switched in during the HOLD of cycle {swap}
+Vswap swap 0 pwl(0 0 {swap*period+4u} 0 {swap*period+4.01u} 1)
+Vkeep keep 0 pwl(0 1 {swap*period+4u} 1 {swap*period+4.01u} 0)
+Spos1 e1 e1pos keep 0 pair
+Spos2 e2 e2pos keep 0 pair
+Sneg1 e1 e1neg swap 0 pair
+Sneg2 e2 e2neg swap 0 pair
+.model pair sw vt=0.5 vh=0.01 ron=1 roff=1e12
+C1pos e1pos pm {c0/(1-0.25)}
+C2pos e2pos pm {c0/(1+0.25)}
+C1neg e1neg pm {c0/(1+0.25)}
+C2neg e2neg pm {c0/(1-0.25)}
+
+.ic v(vout)={vdd/2} v(xdut.xintegrator.sum)={vdd/2}
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(vout) v(vcm) v(swap)
+tran 50n 1.875m 0 200n
+wrdata loop.dat v(clk) v(vout) v(vcm) v(swap)
+.endc
+.end

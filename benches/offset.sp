@@ -1,0 +1,24 @@
+Watcap offset, equal fixed pair, one mismatch sample a run
+.include references.inc
+.include ../circuits/watcap.spice
+.include sequencer_cosim.spice
+.param c0=4.83p
+Vtest test 0 0
+Vpol pol 0 0
+xdut vdd 0 vddd clk rst_n test pol vcm vrefp vrefn e1 e2 pm vout watcap
+C1 e1 pm {c0}
+C2 e2 pm {c0}
+
+* start near balance
+.ic v(vout)={vdd/2} v(xdut.xintegrator.sum)={vdd/2}
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(vout) v(vcm)
+tran 50n 375u 0 200n
+wrdata offset.dat v(clk) v(vout) v(vcm)
+.endc
+.end

@@ -1,0 +1,28 @@
+Watcap self-test, sensor at rest
+.include references.inc
+.include ../circuits/watcap.spice
+.include sequencer_cosim.spice
+
+* test mode from the frame boundary at cycle 4, 14 frames
+Vtest test 0 pwl(0 0 109.375u 0 109.38u {vddd})
+Vpol pol 0 {pol*vddd}
+xdut vdd 0 vddd clk rst_n test pol vcm vrefp vrefn e1 e2 pm vout watcap
+
+Vxin xin 0 0
+Vacc acc 0 0
+nsensor e1 e2 pm acc xin xout sensor_free
+.model sensor_free sensor follow=0
+
+.ic v(vout)={vdd/2} v(xdut.xintegrator.sum)={vdd/2}
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(vout) v(vcm) v(test) v(xdut.v1)
+tran 50n 3.66m 0 200n
+let v1 = v(xdut.v1)
+wrdata selftest.dat v(clk) v(vout) v(vcm) v(test) v1
+.endc
+.end

@@ -1,0 +1,22 @@
+.subckt sampler VDD VSS VCM PM V1 IB R RB M MB MC MCB
+
+* charge integrator
+xota VDD VSS VCM PM V1 IB ota1
+* 57.7 um square, 5.0 pF, bottom plate on the low-impedance output
+XC3 PM V1 cap_cmim w=57.7u l=57.7u
+
+* reset switch s_r, small to keep its injection well under the cds residue
+XSRN PM R V1 VSS sg13_hv_nmos w=0.5u l=0.5u
+XSRP PM RB V1 VDD sg13_hv_pmos w=1u l=0.5u
+
+* proof mass to vss during force, 16 pC in 100 ns
+XSM PM M VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* precharge to vcm, about 15 pF settled in 1 us with the 1 kohm reference
+XSMCN PM MC VCM VSS sg13_hv_nmos w=2u l=0.5u
+XSMCP PM MCB VCM VDD sg13_hv_pmos w=4u l=0.5u
+
+* wiring and c3 bottom plate
+XCW_pm PM VSS cparasitic c=60f
+XCW_v1 V1 VSS cparasitic c=120f
+.ends sampler

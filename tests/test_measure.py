@@ -1,0 +1,417 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import waves
+from waves import CASES
+from watcap import measure
+from watcap.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def held(columns):
+    return measure.held_values(columns["time"], columns["v(clk)"], measure.vm_of(columns))
+
+
+def roundtrip(tmp_path, name, columns):
+    path = waves.write(tmp_path / name, columns)
+    return measure.read_waveform(path, tuple(columns))
+
+
+# reading records
+
+GOOD = "time v(clk) v(vout) vcm\n0 0 1.65 1.65\n1e-6 1.2 1.7 1.65\n2e-6 0 1.7 1.65\n"
+
+BAD = {
+    "empty": ("", "empty"),
+    "blank": ("\n  \n", "empty"),
+    "header_only": ("time v(clk) v(vout) v(vcm)\n", "no data rows"),
+    "garbled": ("time v(clk) v(vout) v(vcm)\n0 0 1.65 1.65\n1e-6 1.2 1.7x 1.65\n", "line 3"),
+    "short_row": ("time v(clk) v(vout) v(vcm)\n0 0 1.65 1.65\n1e-6 1.2 1.7\n", "3 fields"),
+    "long_row": ("time v(clk) v(vout) v(vcm)\n0 0 1.65 1.65 7\n", "5 fields"),
+    "missing_column": ("time v(clk) v(vout)\n0 0 1.65\n1e-6 1.2 1.7\n", "v(vcm)"),
+    "nan": ("time v(clk) v(vout) v(vcm)\n0 0 1.65 1.65\n1e-6 1.2 nan 1.65\n", "non-finite"),
+    "repeated_time": ("time v(clk) v(vout) v(vcm)\n0 0 1.65 1.65\n0 1.2 1.7 1.65\n",
+                      "does not increase"),
+    "backwards_time": ("time v(clk) v(vout) v(vcm)\n1e-6 0 1.65 1.65\n0 1.2 1.7 1.65\n",
+                       "does not increase"),
+    "no_header": ("0 0 1.65 1.65\n1e-6 1.2 1.7 1.65\n", "not time"),
+}
+
+
+def test_reader_takes_bare_node_names(tmp_path):
+    path = tmp_path / "good.dat"
+    path.write_text(GOOD)
+    wave = measure.read_waveform(path, measure.WAVE_COLUMNS)
+    assert list(wave) == list(measure.WAVE_COLUMNS)
+    assert wave["v(vcm)"] == pytest.approx([1.65] * 3)
+    assert wave["v(vout)"][1] == pytest.approx(1.7)
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_reader_rejects_bad_records(tmp_path, case):
+    text, message = BAD[case]
+    path = tmp_path / f"{case}.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError) as error:
+        measure.read_waveform(path, measure.WAVE_COLUMNS)
+    assert str(path) in str(error.value)
+    assert message in str(error.value)
+
+
+def test_reader_rejects_missing_file(tmp_path):
+    path = tmp_path / "absent.dat"
+    with pytest.raises(MeasureError, match="absent.dat: file not found"):
+        measure.read_waveform(path, measure.WAVE_COLUMNS)
+
+
+def test_measure_error_is_a_value_error():
+    assert issubclass(MeasureError, ValueError)
+
+
+# held values
+
+def test_held_value_is_read_before_the_falling_edge():
+    columns = waves.loop_record(0.25)
+    reads, values = held(columns)
+    assert np.diff(reads) == pytest.approx(waves.PERIOD, rel=1e-6)
+    assert reads[0] == pytest.approx(waves.read_time(0), abs=1e-9)
+    assert values == pytest.approx(0.25, abs=3e-5)
+
+
+def test_reading_at_the_rising_edge_gives_another_value():
+    # with CLK inverted the read lands 0.5 us before the end of SAMPLE, on the bump
+    right = held(waves.loop_record(0.25))[1][-1]
+    wrong = held(waves.loop_record(0.25, inverted=True))[1][-1]
+    assert abs(wrong - right) > 2e-3
+
+
+def test_clock_threshold_follows_the_clock_level():
+    columns = waves.loop_record(0.25)
+    for scale in (0.9, 2.75):
+        scaled = dict(columns, **{"v(clk)": columns["v(clk)"] * scale})
+        assert held(scaled)[0] == pytest.approx(held(columns)[0], abs=1e-9)
+
+
+def test_dip_at_hold_start_returns_the_held_value():
+    # DR4: a 16% dip at each HOLD start moves the cycle mean but not the held value
+    case = CASES["loop"]
+    level = case["pos"]
+    columns = waves.loop_record(level, bump=0.0)
+    figures = measure.loop_figures(columns, waves.loop_record(case["neg"], bump=0.0))
+    tau = case["dip_tau"]
+    dip_area = case["dip_fraction"] * tau * (1 - math.exp(-waves.HALF / tau)) / waves.PERIOD
+    assert figures["vm_pos_mv"] == pytest.approx(1e3 * level, abs=0.05)
+    assert figures["mean_pos_mv"] == pytest.approx(1e3 * level * (1 - dip_area), abs=0.02)
+    assert figures["vm_pos_mv"] - figures["mean_pos_mv"] > 2.0
+
+
+# loop and offset
+
+def test_loop_figures():
+    case = CASES["loop"]
+    figures = measure.loop_figures(waves.loop_record(case["pos"]), waves.loop_record(case["neg"]))
+    assert figures["vm_pos_mv"] == pytest.approx(249.7, abs=0.05)
+    assert figures["vm_neg_mv"] == pytest.approx(-250.5, abs=0.05)
+    assert figures["vm_error_mv"] == pytest.approx(0.3, abs=0.05)
+    assert figures["gain"] == pytest.approx(1.0004, abs=2e-4)
+
+    # a reader at mid-HOLD still sees the tail of the dip
+    residue = case["dip_fraction"] * math.exp(-waves.HALF / 2 / case["dip_tau"])
+    assert figures["gain_mid_hold"] == pytest.approx(1.0004 * (1 - residue), abs=2e-4)
+    assert figures["gain"] - figures["gain_mid_hold"] > 2e-3
+
+
+def test_loop_records_swapped():
+    case = CASES["loop"]
+    figures = measure.loop_figures(waves.loop_record(case["neg"]), waves.loop_record(case["pos"]))
+    assert figures["gain"] == pytest.approx(-1.0004, abs=2e-4)
+    assert figures["vm_error_mv"] == pytest.approx(500.5, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second, gain", [(0.2497, -0.2505, 1.0004),
+                                                  (-0.2505, 0.2497, -1.0004)])
+def test_loop_record_split_at_the_swap(first, second, gain):
+    halves = measure.split_at_swap(waves.swapped_loop_record(first, second))
+    figures = measure.loop_figures(*halves)
+    assert figures["vm_pos_mv"] == pytest.approx(1e3 * first, abs=0.05)
+    assert figures["gain"] == pytest.approx(gain, abs=2e-4)
+
+
+def test_loop_record_without_a_swap():
+    columns = waves.swapped_loop_record(0.2497, -0.2505)
+    columns["v(swap)"] = np.zeros_like(columns["v(swap)"])
+    with pytest.raises(MeasureError, match="no step"):
+        measure.split_at_swap(columns)
+
+
+@pytest.mark.parametrize("level", [-0.0032, 0.0032])
+def test_offset_keeps_its_sign(level):
+    figures = measure.offset_figures(waves.offset_record(level))
+    assert figures["vm_mv"] == pytest.approx(1e3 * level, abs=0.01)
+    assert figures["vm_abs_mv"] == pytest.approx(3.2, abs=0.01)
+
+
+# settling
+
+@pytest.mark.parametrize("initial, final", [(-0.05, 0.20), (0.20, -0.05)])
+def test_geometric_settling_count(initial, final):
+    figures = measure.settling_figures(waves.settling_record(initial, final))
+    assert figures["cycles"] == CASES["settling"]["expected_cycles"]
+    assert figures["final_mv"] == pytest.approx(1e3 * final, abs=0.01)
+    assert figures["initial_mv"] == pytest.approx(1e3 * initial, abs=0.01)
+
+
+def test_settling_needs_fifty_cycles():
+    measure.settling_figures(waves.settling_record(cycles_after=50))
+    with pytest.raises(MeasureError, match="49 held values"):
+        measure.settling_figures(waves.settling_record(cycles_after=49))
+
+
+def test_settling_rejects_a_loop_that_does_not_follow():
+    with pytest.raises(MeasureError):
+        measure.settling_figures(waves.settling_record(follow=False))
+
+
+def test_settling_rejects_a_record_without_a_step():
+    columns = waves.settling_record()
+    columns["v(xin)"] = np.full_like(columns["time"], 0.25)
+    with pytest.raises(MeasureError, match="no step"):
+        measure.settling_figures(columns)
+
+
+def test_settling_final_value_comes_from_cycles_45_to_50():
+    after = np.full(52, 0.200)
+    after[44:50] = 0.205
+    cycles, final = measure.settling_count(after, 0.0)
+    assert final == pytest.approx(0.205)
+    assert cycles == 45
+
+
+def test_settling_rejects_a_loop_that_never_settles():
+    after = np.full(50, 0.25)
+    after[49] = 0.30
+    with pytest.raises(MeasureError, match="never stays"):
+        measure.settling_count(after, 0.0)
+
+
+# self-test
+
+@pytest.fixture(scope="module")
+def nominal_shift():
+    return measure.predict_selftest_shift(CASES["selftest"]["vdd"], 1)
+
+
+def selftest_expected(shift):
+    case = CASES["selftest"]
+    return shift * (1 - (1 - case["coefficient"]) ** (case["frames"] - 1))
+
+
+def test_prediction_against_the_plan():
+    plan = CASES["selftest"]["plan"]
+    for vdd, shift_mv in zip(plan["vdd"], plan["shift_mv"]):
+        assert 1e3 * measure.predict_selftest_shift(vdd, 1) == pytest.approx(shift_mv, abs=0.1)
+        assert 1e3 * measure.predict_selftest_shift(vdd, 0) == pytest.approx(-shift_mv, abs=0.1)
+
+
+def test_prediction_scales_with_capacitance(nominal_shift):
+    higher = measure.predict_selftest_shift(3.3, 1, cscale=1.2)
+    assert higher / nominal_shift == pytest.approx(1.2, rel=0.03)
+
+
+def test_prediction_does_not_depend_on_the_step_count(nominal_shift):
+    finer = measure.predict_selftest_shift(3.3, 1, steps_per_half=800, frames=40)
+    assert finer == pytest.approx(nominal_shift, rel=1e-6)
+
+
+def test_prediction_takes_x_at_the_end_of_sample():
+    # DR2: x falls by 8% across SAMPLE and the bridge reads the end
+    drift = CASES["selftest"]["sample_drift"]
+    sensor = measure.Sensor(stiffness=drift["stiffness"])
+    start, end = measure.selftest_sample_window(drift["vdd"], 1, sensor=sensor)
+    assert (start - end) / end == pytest.approx(0.08, abs=0.005)
+    predicted = measure.predict_selftest_shift(drift["vdd"], 1, sensor=sensor)
+    assert predicted == pytest.approx(end, rel=1e-9)
+
+
+def test_half_force_duty_fails_the_window(nominal_shift):
+    # DR2: a frame with half the FORCE halves must not pass against the nominal prediction
+    weak = measure.predict_selftest_shift(3.3, 1, force_halves=7)
+    figures = measure.selftest_figures(waves.selftest_record(weak), 3.3, 1)
+    assert figures["error_pct"] > 15
+
+
+def test_selftest_figures(nominal_shift):
+    case = CASES["selftest"]
+    figures = measure.selftest_figures(waves.selftest_record(nominal_shift), 3.3, 1)
+    assert figures["predicted_mv"] == pytest.approx(1e3 * nominal_shift, rel=1e-9)
+    assert figures["shift_mv"] == pytest.approx(1e3 * selftest_expected(nominal_shift), abs=0.01)
+    assert figures["baseline_mv"] == pytest.approx(1e3 * case["baseline"], abs=0.01)
+    assert figures["error_pct"] < 1
+    assert figures["v1_max_v"] == pytest.approx(case["v1_peak"])
+
+
+@pytest.mark.parametrize("pol", [0, 1])
+def test_selftest_polarity(nominal_shift, pol):
+    sign = 1 if pol == 1 else -1
+    right = measure.selftest_figures(waves.selftest_record(sign * nominal_shift), 3.3, pol)
+    wrong = measure.selftest_figures(waves.selftest_record(-sign * nominal_shift), 3.3, pol)
+    assert right["error_pct"] < 1
+    assert wrong["error_pct"] == pytest.approx(200, abs=1)
+
+
+def test_selftest_charge_dump_shows(nominal_shift):
+    # DR3: a 0.67 V jump at the HOLD after FORCE, decaying with 1 us
+    jump = CASES["selftest"]["jump"]
+    clean = measure.selftest_figures(waves.selftest_record(nominal_shift), 3.3, 1)
+    dumped = measure.selftest_figures(
+        waves.selftest_record(nominal_shift, jump=jump["height"]), 3.3, 1)
+    assert clean["vout_peak_mv"] < 12
+    # the first sample after the edge is EDGE/2 into HOLD
+    first_sample = jump["height"] * math.exp(-waves.EDGE / 2 / jump["tau"])
+    assert dumped["vout_peak_mv"] == pytest.approx(1e3 * first_sample, abs=2)
+    frame_area = 1e3 * jump["height"] * jump["tau"] / (8 * waves.PERIOD)
+    assert dumped["frame_mean_diff_mv"] - clean["frame_mean_diff_mv"] == pytest.approx(
+        frame_area, abs=0.05)
+    assert dumped["shift_mv"] == pytest.approx(clean["shift_mv"], abs=0.01)
+
+
+def test_selftest_reference_sag_is_not_an_output_excursion(nominal_shift):
+    # VCM sags 0.45 V while VOUT holds still: Vm moves, VOUT does not
+    columns = waves.selftest_record(nominal_shift)
+    sag = np.where((columns["time"] % (8 * waves.PERIOD)) < 0.2e-6, 0.45, 0.0)
+    sag[columns["time"] < 5 * waves.PERIOD] = 0.0
+    columns["v(vcm)"] = columns["v(vcm)"] - sag
+    figures = measure.selftest_figures(columns, 3.3, 1)
+    assert figures["vout_peak_mv"] < 12
+
+
+def test_selftest_needs_three_cycles_before_test(nominal_shift):
+    columns = waves.selftest_record(nominal_shift)
+    late = columns["time"] >= waves.hold_start(4)
+    trimmed = {name: values[late] for name, values in columns.items()}
+    with pytest.raises(MeasureError, match="2 held values before TEST"):
+        measure.selftest_figures(trimmed, 3.3, 1)
+
+
+def test_selftest_rejects_bad_polarity():
+    with pytest.raises(MeasureError):
+        measure.predict_selftest_shift(3.3, 2)
+
+
+# start-up
+
+def test_startup_figures():
+    case = CASES["startup"]
+    ramp_end = 1e-6 * case["ramp_us"]
+    figures = measure.startup_figures(waves.startup_record(), ramp_end)
+
+    # 1.9 V of error falls below 2.5 mV after 24 updates (0.75^24 = 1.0e-3)
+    settled = waves.read_time(case["start_cycle"] + 24)
+    assert figures["settle_ms"] == pytest.approx(1e3 * (settled - ramp_end), abs=1e-6)
+    assert figures["reference_ms"] == pytest.approx(1e3 * case["vres_tau"] * math.log(10),
+                                                    abs=2e-4)
+    assert figures["final_mv"] == pytest.approx(250, abs=0.01)
+
+
+def test_startup_final_value_is_the_mean_of_the_last_five():
+    levels = [0.25] * CASES["startup"]["cycles"]
+    levels[-5:] = [0.2505, 0.2495, 0.2505, 0.2495, 0.2505]
+    figures = measure.startup_figures(waves.startup_record(levels=levels), 10e-6)
+    assert figures["final_mv"] == pytest.approx(250.1, abs=0.01)
+
+
+def test_startup_rejects_a_small_final_value():
+    levels = [0.02] * CASES["startup"]["cycles"]
+    with pytest.raises(MeasureError, match="too small"):
+        measure.startup_figures(waves.startup_record(levels=levels), 10e-6)
+
+
+def test_startup_rejects_a_record_that_never_settles():
+    levels = [0.25 + 0.01 * (-1) ** k for k in range(CASES["startup"]["cycles"])]
+    with pytest.raises(MeasureError, match="does not settle"):
+        measure.startup_figures(waves.startup_record(levels=levels), 10e-6)
+
+
+def test_startup_rejects_a_reference_that_never_settles():
+    columns = waves.startup_record()
+    columns["v(vres)"] = 0.4 + 0.1 * np.sin(2 * np.pi * columns["time"] / 100e-6)
+    with pytest.raises(MeasureError, match="reference"):
+        measure.startup_figures(columns, 10e-6)
+
+
+# command line
+
+@pytest.fixture
+def run_folder(tmp_path, nominal_shift):
+    case = CASES["loop"]
+    waves.write(tmp_path / "loop.dat", waves.swapped_loop_record(case["pos"], case["neg"]),
+                bare_names=("vcm",))
+    waves.write(tmp_path / "offset.dat", waves.offset_record(-0.0032))
+    waves.write(tmp_path / "settling.dat", waves.settling_record())
+    waves.write(tmp_path / "selftest.dat", waves.selftest_record(nominal_shift))
+    waves.write(tmp_path / "startup.dat", waves.startup_record())
+    return tmp_path
+
+
+def figures_of(text):
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def test_cli_loop(run_folder, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
+    assert measure.main(["loop"]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["gain"] == pytest.approx(1.0004, abs=2e-4)
+    assert figures["vm_error_mv"] == pytest.approx(0.3, abs=0.05)
+
+
+def test_cli_benches(run_folder, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_POL", "1")
+    monkeypatch.setenv("SIGNOFF_RAMP_US", "10")
+    expected = {"offset": "vm_abs_mv", "settling": "cycles", "selftest": "error_pct",
+                "startup": "settle_ms"}
+    for bench, name in expected.items():
+        assert measure.main([bench, "--dir", str(run_folder)]) == 0
+        assert name in figures_of(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("variable, value", [
+    ("SIGNOFF_VDD", None), ("SIGNOFF_VDD", "3.3V"), ("SIGNOFF_POL", None),
+    ("SIGNOFF_POL", "high"), ("SIGNOFF_POL", "0.5"),
+])
+def test_cli_selftest_environment(run_folder, capsys, monkeypatch, variable, value):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_POL", "1")
+    if value is None:
+        monkeypatch.delenv(variable)
+    else:
+        monkeypatch.setenv(variable, value)
+    assert measure.main(["selftest", "--dir", str(run_folder)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert variable in captured.err
+
+
+def test_cli_without_a_folder(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["offset"]) != 0
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_module_entry_point_fails_on_a_missing_record(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "watcap.measure", "loop", "--dir", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "loop.dat: file not found" in done.stderr
+    assert done.stdout == ""
