@@ -93,12 +93,12 @@ The plan was worked through by reviewers who had only the requirements and the p
      - A run of the level shifters and the phase generator at that crossing, kept as a row. The latch pull-downs are sized against long-channel PMOS loads for it.
      - ``levelshift_crossing`` row (``levelshift`` bench at slow_cold with VDD = 3.6 V)
    * - R2
-     - With S_R open in FORCE, OTA1's output rose to VDD and the precharge step coupled through C3 drove it above VDD. A self-test transient at tt (pol = 1, 0.7 ms) with a phase generator copy whose S_R followed EO reached 4.01 V on V1, against 1.68 V with the fix.
+     - With S_R open in FORCE, OTA1's output rose to VDD and the precharge step coupled through C3 drove it above VDD. A self-test transient of the schematics at tt (pol = 1, 0.7 ms) with a phase generator copy whose S_R followed EO reached 4.01 V on V1, against 1.68 V with the fix.
      - serious
      - S_R and S4a stay closed through FORCE and the precharge, so V1 follows PM from VSS to VCM.
      - ``selftest_v1_max`` row
    * - R3
-     - An OTA2 that just meets its recovery budget leaves 2.3 mV of the HOLD dip at mid-HOLD, so a reader sampling there sees a gain 0.9% low. With the OTA2 built here the ``loop`` bench at tt gave 0.99979 at the read instant and 1.0011 at mid-HOLD.
+     - An OTA2 that just meets its recovery budget leaves 2.3 mV of the HOLD dip at mid-HOLD, so a reader sampling there sees a gain 0.9% low. With the OTA2 built here the ``loop`` bench at tt (schematic, sign-off run of 2026-12-20) gave 0.99979 at the read instant and 1.0011 at mid-HOLD.
      - minor
      - The product documents specify reading VOUT 0.5 us before the end of HOLD, as every row does.
      - ``loop`` bench prints ``gain_mid_hold`` beside ``gain``

@@ -28,7 +28,27 @@ so the transfer rests on the sensor ratio and Vo alone and needs no trim. OTA1's
 
 ## Results
 
-RESULTS_TABLE
+All figures come from transistor-level simulation of the schematics (no layout is drawn yet), in one run of `signoff run signoff/watcap.toml` on 2026-12-20 at commit c010162, unless the row says otherwise. Corners: typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 70 C).
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function: held Vm error at x = +0.25 | at most 5 mV | 0.099 mV | 0.198 mV | 0.066 mV | met |
+| gain: (Vm(+0.25) - Vm(-0.25)) / 0.5 Vo | 0.99 to 1.01 | 0.99979 | 0.99939 | 0.99994 | met |
+| offset, 20 mismatch samples | at most 10 mV | worst 1.28 mV | | | met |
+| settling, sensor at 0.8 / 1.0 / 1.2 | at most 24 cycles | 21 / 16 / 13 | 23 / 18 / 15 | 18 / 15 / 12 | met |
+| self-test error, POL low / high | at most 15% | 0.86% / 0.36% | 1.69% / 1.11% | 0.40% / 0.20% | met |
+| start-up, Vm settled after a 10 us / 1 ms ramp | at most 2 ms | 0.35 / 0.42 ms | 0.60 / 0.39 ms | 0.41 / 0.45 ms | met |
+| reference started | at most 2 ms | 0 ms (within the ramp) | 0 ms | 0 ms | met |
+| supply current, sequencer as kit cells | at most 16 uA (stretch 8) | 5.68 uA | | | met |
+| OTA1 loop phase margin (HOLD, follower) | at least 60 deg | 88.6 deg | 88.4 deg | 88.6 deg | met |
+| OTA2 loop phase margin (HOLD, 27 pF) | at least 60 deg | 86.9 deg | 89.0 deg | 84.3 deg | met |
+| output noise at 10 Hz | at most 10 uV/rtHz (stretch 4) | | | | not built |
+| model against transistors | at most 3 mV | | | | not built |
+| sequencer testbench, reset test, flow | | | | | not built |
+
+The self-test shift measured at tt was 17.20 mV (POL high) and -17.12 mV (POL low) against a predicted 17.26 mV, 14.02 and -13.94 mV against 14.18 mV at slow_cold, and 20.73 and -20.60 mV against 20.69 mV at fast_hot. The project's own rows of the same run held too: no wrong switch state or overlap in the level shifter and phase generator bench at any corner or at slow, 0 C with VDD = 3.6 V and VDDD = 1.08 V, dead times of 52 to 270 ns, and OTA1's output at most 1.85 V in the test frames. The whole run took 66 minutes of wall time and 370 minutes of CPU on 8 cores, while other simulations shared the machine.
+
+The loop bench at tt (60 cycles) reported 1,163 s of analysis time, 19.4 s per simulated clock cycle, in a run on 2026-12-20 while about 15 simulations shared the 8 cores. The self-test bench at tt, run with fewer neighbours the same day, took under 10 minutes for 117 cycles, about 5 s per cycle. Both are above the plan's 1.5 s per cycle (DR14), and `doc/failures/loop_cpu_time.rst` says where the time goes. The whole sign-off run is therefore longer than the 30 minutes that CI aims at.
 
 ## Quick start
 
