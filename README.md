@@ -46,7 +46,7 @@ All figures come from transistor-level simulation of the schematics (no layout i
 | model against transistors | at most 3 mV | | | | not built |
 | sequencer testbench, reset test, flow | | | | | not built |
 
-The self-test shift measured at tt was 17.20 mV (POL high) and -17.12 mV (POL low) against a predicted 17.26 mV, 14.02 and -13.94 mV against 14.18 mV at slow_cold, and 20.73 and -20.60 mV against 20.69 mV at fast_hot. The project's own rows of the same run held too: no wrong switch state or overlap in the level shifter and phase generator bench at any corner or at slow, 0 C with VDD = 3.6 V and VDDD = 1.08 V, dead times of 52 to 270 ns, and OTA1's output at most 1.85 V in the test frames. The whole run took 66 minutes of wall time and 370 minutes of CPU on 8 cores, while other simulations shared the machine.
+The self-test shift measured at tt was 17.20 mV (POL high) and -17.12 mV (POL low) against a predicted 17.26 mV, 14.02 and -13.94 mV against 14.18 mV at slow_cold, and 20.73 and -20.60 mV against 20.69 mV at fast_hot. The project's own rows of the same run held too: no wrong switch state or overlap in the level shifter and phase generator bench at any corner or at slow, 0 C with VDD = 3.6 V and VDDD = 1.08 V, dead times of 52 to 270 ns, and OTA1's output at most 1.85 V in the test frames. That run took 66 minutes of wall time and 370 minutes of CPU on 8 cores while other simulations shared the machine. `.ci/run` on a clean clone of the same commit, with an empty HOME, gave the same figures, SIGNOFF OPEN with every open item in `signoff/pending`, and printed a wall time of 3,392 s.
 
 The loop bench at tt (60 cycles) reported 1,163 s of analysis time, 19.4 s per simulated clock cycle, in a run on 2026-12-20 while about 15 simulations shared the 8 cores. The self-test bench at tt, run with fewer neighbours the same day, took under 10 minutes for 117 cycles, about 5 s per cycle. Both are above the plan's 1.5 s per cycle (DR14), and `doc/failures/loop_cpu_time.rst` says where the time goes. The whole sign-off run is therefore longer than the 30 minutes that CI aims at.
 
@@ -95,6 +95,10 @@ In test mode the sequencer runs frames of 16 half periods, FORCE for 14, then HO
 | `tools/` | gm/ID table generator and the gate-netlist converter |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review table and notes on design failures |
+
+## Circuits
+
+Each block is one subcircuit in `circuits/`, built from sg13_hv MOS, cap_cmim and rppd only, and `circuits/watcap.spice` joins them with the sequencer's four sg13g2_buf_1 output buffers. Every MOS takes its junction areas and perimeters from the kit subcircuit's own formula (left at 0, which selects it), and every internal net carries an estimated wire load as a kit `cparasitic`. Analog devices are sized from gm/ID tables that `make gmid` builds from kit sweeps (`tools/gmid.py`, written to `build/gmid/`), and the reason for each size stands beside the device. The phase generator and level shifters are static CMOS whose delays come from long-channel devices discharging small MIM capacitors.
 
 ## Tools
 
