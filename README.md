@@ -48,7 +48,7 @@ All figures come from transistor-level simulation of the schematics (no layout i
 
 The self-test shift measured at tt was 17.20 mV (POL high) and -17.12 mV (POL low) against a predicted 17.26 mV, 14.02 and -13.94 mV against 14.18 mV at slow_cold, and 20.73 and -20.60 mV against 20.69 mV at fast_hot. The project's own rows of the same run held too: no wrong switch state or overlap in the level shifter and phase generator bench at any corner or at slow, 0 C with VDD = 3.6 V and VDDD = 1.08 V, dead times of 52 to 270 ns, and OTA1's output at most 1.85 V in the test frames. That run took 66 minutes of wall time and 370 minutes of CPU on 8 cores while other simulations shared the machine. `.ci/run` on a clean clone of the same commit, with an empty HOME, gave the same figures, SIGNOFF OPEN with every open item in `signoff/pending`, and printed a wall time of 3,392 s.
 
-The loop bench at tt (60 cycles) reported 1,163 s of analysis time, 19.4 s per simulated clock cycle, in a run on 2026-12-20 while about 15 simulations shared the 8 cores. The self-test bench at tt, run with fewer neighbours the same day, took under 10 minutes for 117 cycles, about 5 s per cycle. Both are above the plan's 1.5 s per cycle (DR14), and `doc/failures/loop_cpu_time.rst` says where the time goes. The whole sign-off run is therefore longer than the 30 minutes that CI aims at.
+The loop bench deck of that run, rerun alone at tt on the schematics (60 cycles, 2026-12-20), reported 1,163 s of analysis time, 19.4 s per simulated clock cycle, while about 15 simulations shared the 8 cores. The self-test bench at tt, run by `signoff sim` on the schematics the same day with fewer neighbours, took under 10 minutes of wall time for 117 cycles, about 5 s per cycle. Both are above the plan's 1.5 s per cycle (DR14), and `doc/failures/loop_cpu_time.rst` says where the time goes. The whole sign-off run is therefore longer than the 30 minutes that CI aims at.
 
 ## Quick start
 
