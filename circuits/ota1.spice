@@ -23,24 +23,28 @@ XMPP1 vbpc vbpc pc VDD sg13_hv_pmos w=2u l=1u
 XMPP2 pc vbpc VDD VDD sg13_hv_pmos w=0.3u l=10u
 
 * input pair
-* Each side is two separate 12u units for the common-centroid layout.
-* gm/id 22 at l=1u: 21.7 nA/um, 0.61 uA a side in 24u, gm 13 uS
-XMI1A fl INP ns ns sg13_hv_pmos w=12u l=1u
-XMI1B fl INP ns ns sg13_hv_pmos w=12u l=1u
-XMI2A fr INN ns ns sg13_hv_pmos w=12u l=1u
-XMI2B fr INN ns ns sg13_hv_pmos w=12u l=1u
+* Each side is four separate 6u units for the ABBA/BAAB common-centroid array.
+* gm/id 21.5 at l=1u: 25.4 nA/um, 0.61 uA a side in 24u, gm 13 uS
+XMI1A fl INP ns ns sg13_hv_pmos w=6u l=1u
+XMI1B fl INP ns ns sg13_hv_pmos w=6u l=1u
+XMI1C fl INP ns ns sg13_hv_pmos w=6u l=1u
+XMI1D fl INP ns ns sg13_hv_pmos w=6u l=1u
+XMI2A fr INN ns ns sg13_hv_pmos w=6u l=1u
+XMI2B fr INN ns ns sg13_hv_pmos w=6u l=1u
+XMI2C fr INN ns ns sg13_hv_pmos w=6u l=1u
+XMI2D fr INN ns ns sg13_hv_pmos w=6u l=1u
 
 * folded cascode
-* gm/id 10.5 at l=8u: 134 nA/um, 1.1 uA in nine units, low gm for noise
+* gm/id 10.5 at l=8u: 120 nA/um, 1.08 uA in nine units, low gm for noise
 XMN1 fl vbn VSS VSS sg13_hv_nmos w=1u l=8u m=9
 XMN2 fr vbn VSS VSS sg13_hv_nmos w=1u l=8u m=9
-* gm/id 18.4 at l=2u: 104 nA/um, 0.49 uA, gm/gds 275
+* gm/id 18.4 at l=2u: 119 nA/um, 0.48 uA, gm/gds 270
 XMN3 pg vbnc fl VSS sg13_hv_nmos w=4u l=2u
 XMN4 OUT vbnc fr VSS sg13_hv_nmos w=4u l=2u
-* gm/id 19 at l=1u: 53 nA/um, 0.49 uA, gm/gds 1080
+* gm/id 18.4 at l=1u: 59 nA/um, 0.48 uA, gm/gds 1070
 XMP7 pg vbpc pl VDD sg13_hv_pmos w=8u l=1u
 XMP8 OUT vbpc pr VDD sg13_hv_pmos w=8u l=1u
-* gm/id 10 at l=4u: 100 nA/um, 0.49 uA, low gm for noise
+* gm/id 10.2 at l=4u: 95 nA/um, 0.48 uA, low gm for noise
 XMP5 pl pg VDD VDD sg13_hv_pmos w=5u l=4u
 XMP6 pr pg VDD VDD sg13_hv_pmos w=5u l=4u
 
