@@ -1,4 +1,23 @@
 .subckt ota1 VDD VSS INP INN OUT IB
+xcore VDD VSS INP INN OUT IB ns fl fr pg pl pr vbn vbnc vbpc nc nd pc ota1_core
+
+* wire loads
+XCW_ns ns VSS cparasitic c=10f
+XCW_fl fl VSS cparasitic c=8f
+XCW_fr fr VSS cparasitic c=8f
+XCW_pg pg VSS cparasitic c=8f
+XCW_pl pl VSS cparasitic c=5f
+XCW_pr pr VSS cparasitic c=5f
+XCW_vbn vbn VSS cparasitic c=10f
+XCW_vbnc vbnc VSS cparasitic c=10f
+XCW_vbpc vbpc VSS cparasitic c=10f
+XCW_nc nc VSS cparasitic c=3f
+XCW_nd nd VSS cparasitic c=3f
+XCW_pc pc VSS cparasitic c=3f
+.ends ota1
+
+* the devices alone, which the drawn sampler uses
+.subckt ota1_core VDD VSS INP INN OUT IB ns fl fr pg pl pr vbn vbnc vbpc nc nd pc
 
 * bias
 * gm/id 12 at l=4u: 61 nA/um, one 0.12 uA unit
@@ -47,18 +66,4 @@ XMP8 OUT vbpc pr VDD sg13_hv_pmos w=8u l=1u
 * gm/id 10.2 at l=4u: 95 nA/um, 0.48 uA, low gm for noise
 XMP5 pl pg VDD VDD sg13_hv_pmos w=5u l=4u
 XMP6 pr pg VDD VDD sg13_hv_pmos w=5u l=4u
-
-* wire loads
-XCW_ns ns VSS cparasitic c=10f
-XCW_fl fl VSS cparasitic c=8f
-XCW_fr fr VSS cparasitic c=8f
-XCW_pg pg VSS cparasitic c=8f
-XCW_pl pl VSS cparasitic c=5f
-XCW_pr pr VSS cparasitic c=5f
-XCW_vbn vbn VSS cparasitic c=10f
-XCW_vbnc vbnc VSS cparasitic c=10f
-XCW_vbpc vbpc VSS cparasitic c=10f
-XCW_nc nc VSS cparasitic c=3f
-XCW_nd nd VSS cparasitic c=3f
-XCW_pc pc VSS cparasitic c=3f
-.ends ota1
+.ends ota1_core

@@ -1,7 +1,7 @@
 .subckt sampler VDD VSS VCM PM V1 IB R RB M MB MC MCB
 
 * charge integrator
-xota VDD VSS VCM PM V1 IB ota1
+xota VDD VSS VCM PM V1 IB ns fl fr pg pl pr vbn vbnc vbpc nc nd pc ota1_core
 * 57.7 um square, 5.0 pF, bottom plate on the low-impedance output
 XC3 PM V1 cap_cmim w=57.7u l=57.7u
 
@@ -16,7 +16,4 @@ XSM PM M VSS VSS sg13_hv_nmos w=1u l=0.5u
 XSMCN PM MC VCM VSS sg13_hv_nmos w=2u l=0.5u
 XSMCP PM MCB VCM VDD sg13_hv_pmos w=4u l=0.5u
 
-* wiring and c3 bottom plate
-XCW_pm PM VSS cparasitic c=60f
-XCW_v1 V1 VSS cparasitic c=120f
 .ends sampler
