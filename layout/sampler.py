@@ -8,6 +8,10 @@ S_M = (1.0, 0.5)
 S_MC_N = (2.0, 0.5)
 S_MC_P = (4.0, 0.5)
 
+# reset switch
+S_R_N = (0.5, 0.5)
+S_R_P = (1.0, 0.5)
+
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0),
     "nwell": (31, 0), "tgo": (44, 0),
@@ -231,10 +235,27 @@ def below(sd_count):
     return 0.7 + BUS_PITCH * (sd_count - 1)
 
 
+def switch_plan(x):
+    """Left edges of the switches from x on, with room for wells and S_M's source strap."""
+    plan = []
+    for kind, (w, l), gate, other in (("n", S_MC_N, "MC", "VCM"), ("p", S_MC_P, "MCB", "VCM"),
+                                      ("n", S_M, "M", "VSS"), ("n", S_R_N, "R", "V1"),
+                                      ("p", S_R_P, "RB", "V1")):
+        if plan:
+            x += 1.6 if kind != plan[-1][0] else 0.6
+        plan.append((kind, w, l, gate, other, x))
+        x += 2 * SD + l + (1.0 if gate == "M" else 0.0)
+    return plan, x
+
+
 def draw():
-    # outline: n-well ring on VDD outside, substrate ring on VSS inside it
-    cap_x = 115.0
+    # col2 holds the input pair and the load; the switches follow it, then C3
+    c2 = 82.0
+    plan, plan_end = switch_plan(c2 + 18.4)
+    cap_x = plan_end + 3.5
     cap_side = 57.7
+
+    # outline: n-well ring on VDD outside, substrate ring on VSS inside it
     width = cap_x + cap_side + 0.6 + 1.2 + 4.0
     height = 69.0
     for x0, y0, x1, y1 in ((0, 0, width, 2.2), (0, height - 2.2, width, height),
@@ -262,13 +283,13 @@ def draw():
     # folding pair XMN1/XMN2 with XMNN and XMNP, four rows of five 1u/8u fingers
     x_n = 16.5
     n_rows = {}
-    plan = [
+    n_plan = [
         ("d", 5.0, ["fr", "VSS", "fl", "VSS", "fr", "VSS"], ["VSS", "fl", "fr"]),
         ("c", 9.5, ["fl", "VSS", "fr", "VSS", "fl", "VSS"], ["VSS", "fl", "fr"]),
         ("b", 15.1, ["vbpc", "VSS", "fl", "VSS", "fr", "VSS"], ["VSS", "fl", "fr", "vbpc"]),
         ("a", 20.25, ["vbn", "VSS", "fr", "VSS", "fl", "VSS"], ["VSS", "fl", "fr", "vbn"]),
     ]
-    for name, bottom, regions, sd_buses in plan:
+    for name, bottom, regions, sd_buses in n_plan:
         n_rows[name] = Row("n", x_n, bottom + below(len(sd_buses)), 1.0, 8.0, regions, ["vbn"] * 5,
                            ["vbn"], sd_buses,
                            reach={"VSS": (x_vss, x_n), "vbn": (x_vbn, 60.0), "fl": (x_n, left["fl"]),
@@ -312,7 +333,6 @@ def draw():
     trunk(x_vbn, p1a.bus("vbn"), *[y for row in n_rows.values() for y in row.ys("vbn")])
 
     # col2: cascodes XMN3/XMN4 beside the folding pair
-    c2 = 82.0
     n34_buses = ["fl", "fr", "pg", "OUT"]
     y_n34 = 5.0 + below(4)
     n3 = Row("n", c2 + 2.1, y_n34, 4.0, 2.0, ["pg", "fl"], ["vbnc"], ["vbnc"], n34_buses,
@@ -377,51 +397,47 @@ def draw():
     label("metal3", "VCM", x_vcm, in1.bus("VCM"))
     trunk(x_pm, in2.bus("PM"), in1.bus("PM"), join=y_pm)
 
-    # switches above the PM wire: S_MC, S_R, then S_M next to C3
+    # switches above the PM wire: S_MC and S_M at the OTA end, S_R next to C3
     y_sw = 34.0
-    xs = c2 + 16.0
-    smcn = Row("n", xs, y_sw, S_MC_N[0], S_MC_N[1], ["PM", "VCM"], ["MC"], ["MC"], ["VCM", "PM"],
-               reach={"VCM": (x_vcm, xs + 5.1), "PM": (xs, xs + 12.0)}, dummies=False)
-    rect("nwell", xs + 2.9, y_sw - 0.8, xs + 8.4, 41.6)
-    smcp = Row("p", xs + 3.6, y_sw, S_MC_P[0], S_MC_P[1], ["PM", "VCM"], ["MCB"], ["MCB"], ["VCM", "PM"],
-               reach={"VCM": (x_vcm, xs + 5.1), "PM": (xs, xs + 12.0)}, dummies=False)
-    srp = Row("p", xs + 6.0, y_sw, 1.0, 0.5, ["PM", "V1"], ["RB"], ["RB"], ["V1", "PM"],
-              reach={"V1": (xs + 6.0, xs + 11.0), "PM": (xs, xs + 12.0)}, dummies=False)
-    srn = Row("n", xs + 9.2, y_sw, 0.5, 0.5, ["PM", "V1"], ["R"], ["R"], ["V1", "PM"],
-              reach={"V1": (xs + 6.0, xs + 11.0), "PM": (xs, xs + 12.0)}, dummies=False)
-    smn = Row("n", xs + 12.4, y_sw, S_M[0], S_M[1], ["PM", "VSS"], ["M"], ["M"], ["VSS", "PM"],
-              reach={"VSS": (xs + 12.4, xs + 15.0), "PM": (xs + 12.4, xs + 13.9)}, dummies=False)
-    hline("metal2", y_sw - 1.2, xs + 12.0, xs + 12.6)
-    tap_sw_n = strip_tap("n", xs + 3.6, xs + 7.7, 40.6)
-    tap_sw_p = strip_tap("p", xs + 2.2, xs + 15.2, 42.6)
-    x_vdd3 = xs + 3.1
-    via("metal1", "metal3", x_vdd3 + 0.6, tap_sw_n)
-    hline("metal3", tap_sw_n, x_vdd3, x_vdd3 + 0.8)
-    vline("metal3", x_vdd3, tap_sw_n - 0.15, height - 1.1)
+    y_ntap = y_sw + max(w for _, w, _, _, _, _ in plan) + 1.9
+    rows = {}
+    for kind, w, l, gate, other, x in plan:
+        x1 = x + 2 * SD + l
+        reach = {"PM": (plan[0][5], plan_end), "VCM": (x_vcm, x1), "VSS": (x, x1 + 0.5),
+                 "V1": (x, plan_end + 0.6)}
+        rows[gate] = Row(kind, x, y_sw, w, l, ["PM", other], [gate], [gate], [other, "PM"],
+                         reach=reach, dummies=False)
+        if kind == "p":
+            rect("nwell", x - 0.7, y_sw - 0.7, x1 + 0.7, y_ntap + 1.0)
+            strip_tap("n", x, x1, y_ntap)
+            via("metal1", "metal3", x + 0.15, y_ntap)
+            vline("metal3", x + 0.15, y_ntap, height - 1.1)
+    tap_sw = strip_tap("p", plan[0][5], plan_end + 0.6, y_ntap + 2.0)
+    pm_bus = rows["M"].bus("PM")
 
     # control lines run up, away from PM, to their labels
-    for row, net in ((smcn, "MC"), (smcp, "MCB"), (srp, "RB"), (srn, "R"), (smn, "M")):
-        x = row.gates[net][0]
-        trunk(x, row.bus(net))
-        vline("metal3", x, row.bus(net), 60.5)
-        label("metal3", net, x, 60.0)
-    vline("metal3", xs - 0.8, 58.0, 60.5)
-    label("metal3", "MB", xs - 0.8, 60.0)
+    for gate, row in rows.items():
+        x = row.gates[gate][0]
+        trunk(x, row.bus(gate))
+        vline("metal3", x, row.bus(gate), 60.5)
+        label("metal3", gate, x, 60.0)
+    vline("metal3", plan_end + 0.4, 58.0, 60.5)
+    label("metal3", "MB", plan_end + 0.4, 60.0)
 
-    # substrate strap for S_M, the switch tie and the PM shields
-    x_vss2 = xs + 14.6
-    trunk(x_vss2, smn.bus("VSS"))
-    via("metal1", "metal3", x_vss2, tap_sw_p)
+    # S_M's source strap, which also ties the switch substrate strip and the PM shields
+    x_vss2 = rows["M"].x1 + 0.35
+    trunk(x_vss2, rows["M"].bus("VSS"))
+    via("metal1", "metal3", x_vss2, tap_sw)
     vline("metal3", x_vss2, y_pm - 1.2, height - 3.6)
     via("metal1", "metal3", x_vss2, height - 3.6)
+    x_island = cap_x - 1.6
     for y in (y_pm - 1.0, y_pm + 1.0):
-        hline("metal4", y, x_pm - 0.5, x_vss2 + 0.4)
+        hline("metal4", y, x_pm - 0.5, x_island + 0.5)
         via("metal3", "metal4", x_vss2, y)
 
     # PM wire: switch straps down onto a shielded metal4 line that ends under C3's top plate arm
-    for x in (smcn.strips["PM"][0], smcp.strips["PM"][0], srp.strips["PM"][0], srn.strips["PM"][0]):
-        trunk(x, smcn.bus("PM"), join=y_pm)
-    x_island = cap_x - 1.6
+    for row in rows.values():
+        trunk(row.strips["PM"][0], pm_bus, join=y_pm)
     hline("metal4", y_pm, x_pm, x_island)
     via("metal4", "topmetal1", x_island, y_pm)
     label("metal4", "PM", x_pm + 1.0, y_pm)
@@ -444,9 +460,9 @@ def draw():
     hline("metal4", 13.0, right["OUT"], cap_x + 1.0)
     via("metal3", "metal4", right["OUT"], 13.0)
     via("metal4", "metal5", cap_x + 0.6, 13.0)
-    x_v1 = xs + 10.8
-    via("metal2", "metal5", x_v1, srn.bus("V1"))
-    hline("metal5", srn.bus("V1"), x_v1 - 0.3, cap_x, width=0.8)
+    x_v1 = plan_end + 0.35
+    via("metal2", "metal5", x_v1, rows["R"].bus("V1"))
+    hline("metal5", rows["R"].bus("V1"), x_v1 - 0.3, cap_x, width=0.8)
     label("metal4", "V1", cap_x - 3.0, 13.0)
 
 
