@@ -1,5 +1,4 @@
 import argparse
-import math
 
 import gdstk
 
@@ -68,7 +67,7 @@ def via(lower, upper, x, y, columns=1, rows=1):
                 rect(name, vx, vy, vx + size, vy + size)
         for metal in (METALS[level], METALS[level + 1]):
             margin = 0.42 if metal == "topmetal1" else 0.1 if name == "topvia1" else 0.055
-            if metal not in (lower, upper) and metal != "metal5":
+            if metal not in (lower, upper):
                 # a pad that only passes through must still meet the minimum area
                 margin = max(margin, 0.21 - min(width, height) / 2)
             rect(metal, x - width / 2 - margin, y - height / 2 - margin,
@@ -91,73 +90,57 @@ def contacts(x0, y0, x1, y1):
 
 
 class Row:
-    """One active strip of fingers sharing diffusion. Gates are contacted on one side
-    and reach metal2 buses there, sources and drains reach metal2 buses on the other."""
+    """One active strip of fingers sharing diffusion. Gates are contacted above it and reach
+    metal2 buses there, sources and drains reach metal2 buses below it."""
 
-    def __init__(self, kind, x, y, w, l, regions, gates, gate_buses, sd_buses,
-                 reach=None, flip=False, dummies=True):
-        self.kind, self.x, self.y, self.w, self.l = kind, x, y, w, l
+    def __init__(self, kind, x, y, w, l, regions, gates, gate_buses, sd_buses, reach=None, dummies=True):
         reach = reach or {}
         pitch = l + SD
-        n = len(gates)
-        assert len(regions) == n + 1
-        self.x1 = x + n * pitch + SD
+        self.x = x
+        self.x1 = x + len(gates) * pitch + SD
+        assert len(regions) == len(gates) + 1
+        rect("activ", x, y, self.x1, y + w)
 
-        def level(v):
-            return 2 * y + w - v if flip else v
-
-        def box(layer, x0, v0, x1, v1):
-            rect(layer, x0, level(v0), x1, level(v1))
-
-        box("activ", x, y, self.x1, y + w)
+        # buses that some region or gate of this row uses, carried over to their trunks
         gate_y = {net: y + w + 0.95 + k * BUS_PITCH for k, net in enumerate(gate_buses)}
         sd_y = {net: y - 0.55 - k * BUS_PITCH for k, net in enumerate(sd_buses)}
-        ends = [y + w + GATE_HEAD] + [v + BUS / 2 for v in gate_y.values()]
-        ends += [y - ENDCAP] + [v - BUS / 2 for v in sd_y.values()]
-        self.bottom, self.top = sorted((level(min(ends)), level(max(ends))))
         self.buses = {}
         used = set(regions) | set(gates)
         for net, bus_y in list(gate_y.items()) + list(sd_y.items()):
             if net not in used:
                 continue
             left, right = reach.get(net, (x, self.x1))
-            left, right = min(left, x), max(right, self.x1)
-            box("metal2", left, bus_y - BUS / 2, right, bus_y + BUS / 2)
-            self.buses.setdefault(net, []).append(level(bus_y))
+            hline("metal2", bus_y, min(left, x), max(right, self.x1), width=BUS)
+            self.buses.setdefault(net, []).append(bus_y)
 
         # sources and drains
         self.strips = {}
         for i, net in enumerate(regions):
             xc = x + i * pitch + SD / 2
             low, high = contacts(xc - SD / 2, y, xc + SD / 2, y + w)
-            if flip:
-                low, high = level(high), level(low)
-            low, high = low - 0.05, high + 0.05
-            bus_y = sd_y[net]
-            rect("metal1", xc - STRIP / 2, min(level(bus_y - 0.15), level(bus_y + 0.15), low),
-                 xc + STRIP / 2, max(level(bus_y - 0.15), level(bus_y + 0.15), high))
-            via("metal1", "metal2", xc, level(bus_y))
+            rect("metal1", xc - STRIP / 2, sd_y[net] - 0.15, xc + STRIP / 2, high + 0.05)
+            via("metal1", "metal2", xc, sd_y[net])
             self.strips.setdefault(net, []).append(xc)
 
-        # gates with a contact head beyond the active
+        # gates with a contact head above the active
         self.gates = {}
         for j, net in enumerate(gates):
             gx = x + SD + j * pitch
-            box("gatpoly", gx, y - ENDCAP, gx + l, y + w + GATE_HEAD)
             gc = gx + l / 2
-            box("cont", gc - CONT / 2, y + w + 0.22, gc + CONT / 2, y + w + 0.38)
-            bus_y = gate_y[net]
-            box("metal1", gc - STRIP / 2, y + w + 0.17, gc + STRIP / 2, bus_y + 0.15)
-            via("metal1", "metal2", gc, level(bus_y))
+            rect("gatpoly", gx, y - ENDCAP, gx + l, y + w + GATE_HEAD)
+            rect("cont", gc - CONT / 2, y + w + 0.22, gc + CONT / 2, y + w + 0.38)
+            rect("metal1", gc - STRIP / 2, y + w + 0.17, gc + STRIP / 2, gate_y[net] + 0.15)
+            via("metal1", "metal2", gc, gate_y[net])
             self.gates.setdefault(net, []).append(gc)
 
-        # dummy fingers at both ends, poly over field
+        # The kit's LVS keeps a dummy transistor with shorted terminals as a device,
+        # so the dummy fingers stand over field just beyond the active.
         if dummies:
             for dx in (x - 0.1 - l, self.x1 + 0.1):
-                box("gatpoly", dx, y - ENDCAP, dx + l, y + w + ENDCAP)
+                rect("gatpoly", dx, y - ENDCAP, dx + l, y + w + ENDCAP)
 
         if kind == "p":
-            box("psd", x - 0.18, y - 0.4, self.x1 + 0.18, y + w + 0.4)
+            rect("psd", x - 0.18, y - 0.4, self.x1 + 0.18, y + w + 0.4)
 
     def bus(self, net):
         return self.buses[net][-1]
@@ -212,13 +195,6 @@ def trunk(x, *ends, join=None):
         via("metal2", "metal3", x, y)
     if join is not None:
         via("metal3", "metal4", x, join)
-
-
-def reach(row, net, x):
-    """Carry a row's bus of `net` over to x."""
-    y = row.bus(net)
-    hline("metal2", y, min(x, row.x) - 0.2, max(x, row.x1) + 0.2)
-    return y
 
 
 def strip_tap(kind, x0, x1, y, net_x=None):
