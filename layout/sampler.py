@@ -225,9 +225,9 @@ def switch_plan(x):
 
 
 def draw():
-    # col2 holds the input pair and the load; the switches follow it, then C3
-    c2 = 82.0
-    plan, plan_end = switch_plan(c2 + 18.4)
+    # the right column holds the input pair and the load; the switches follow it, then C3
+    right_x = 82.0
+    plan, plan_end = switch_plan(right_x + 18.4)
     cap_x = plan_end + 3.5
     cap_side = 57.7
 
@@ -252,12 +252,12 @@ def draw():
 
     # left channel
     x_vss, x_vdd, x_ib, x_vbn = 5.0, 5.8, 6.6, 7.4
-    # middle channel: col1 side, then col2 side, joined on metal4
+    # middle channel: left column side, then right column side, joined on metal4
     left = {"fl": 68.4, "fr": 69.2, "vbnc": 70.0, "vbpc": 70.8, "ns": 71.6}
     right = {"fl": 72.6, "fr": 73.4, "ns": 74.2, "vbnc": 75.0, "vbpc": 75.8, "pg": 76.6, "OUT": 77.4}
 
     # folding pair XMN1/XMN2 with XMNN and XMNP, four rows of five 1u/8u fingers
-    x_n = 16.5
+    x_fold = 16.5
     n_rows = {}
     n_plan = [
         ("d", 5.0, ["fr", "VSS", "fl", "VSS", "fr", "VSS"], ["VSS", "fl", "fr"]),
@@ -266,36 +266,36 @@ def draw():
         ("a", 20.25, ["vbn", "VSS", "fr", "VSS", "fl", "VSS"], ["VSS", "fl", "fr", "vbn"]),
     ]
     for name, bottom, regions, sd_buses in n_plan:
-        n_rows[name] = Row("n", x_n, bottom + below(len(sd_buses)), 1.0, 8.0, regions, ["vbn"] * 5,
+        n_rows[name] = Row("n", x_fold, bottom + below(len(sd_buses)), 1.0, 8.0, regions, ["vbn"] * 5,
                            ["vbn"], sd_buses,
-                           reach={"VSS": (x_vss, x_n), "vbn": (x_vbn, 60.0), "fl": (x_n, left["fl"]),
-                                  "fr": (x_n, left["fr"]), "vbpc": (x_n, left["vbpc"])})
+                           reach={"VSS": (x_vss, x_fold), "vbn": (x_vbn, 60.0), "fl": (x_fold, left["fl"]),
+                                  "fr": (x_fold, left["fr"]), "vbpc": (x_fold, left["vbpc"])})
     tap_n = strip_tap("p", 8.4, 67.6, 14.3, net_x=x_vss)
 
     # XMNC1 and the triode stack XMNC2/XMNC3
     y_nc = 25.4 + below(4)
     nc_buses = ["VSS", "nc", "nd", "vbnc"]
-    nc23 = Row("n", x_n, y_nc, 0.3, 10.0, ["nc", "nd", "VSS"], ["vbnc", "vbnc"], ["vbnc"], nc_buses,
-               reach={"VSS": (x_vss, x_n), "nc": (x_n, 43.0), "vbnc": (x_n, left["vbnc"])}, dummies=False)
+    nc23 = Row("n", x_fold, y_nc, 0.3, 10.0, ["nc", "nd", "VSS"], ["vbnc", "vbnc"], ["vbnc"], nc_buses,
+               reach={"VSS": (x_vss, x_fold), "nc": (x_fold, 43.0), "vbnc": (x_fold, left["vbnc"])}, dummies=False)
     nc1 = Row("n", 40.0, y_nc, 1.0, 2.0, ["vbnc", "nc"], ["vbnc"], ["vbnc"], nc_buses,
-              reach={"vbnc": (40.0, left["vbnc"]), "nc": (x_n, 43.0)}, dummies=False)
+              reach={"vbnc": (40.0, left["vbnc"]), "nc": (x_fold, 43.0)}, dummies=False)
 
-    # p-channel bias in the col1 well: XMPP2/XMPP1, then the IB mirror rows
+    # p-channel bias in the left well: XMPP2/XMPP1, then the IB mirror rows
     rect("nwell", 7.7, 30.8, 49.6, 51.0)
     tap_p_low = strip_tap("n", 8.4, 48.9, 31.8, net_x=x_vdd)
     y_pp = 32.5 + below(3)
     pp_buses = ["VDD", "pc", "vbpc"]
-    pp2 = Row("p", x_n, y_pp, 0.3, 10.0, ["VDD", "pc"], ["vbpc"], ["vbpc"], pp_buses,
-              reach={"VDD": (x_vdd, x_n), "pc": (x_n, 31.5), "vbpc": (x_n, left["vbpc"])}, dummies=False)
+    pp2 = Row("p", x_fold, y_pp, 0.3, 10.0, ["VDD", "pc"], ["vbpc"], ["vbpc"], pp_buses,
+              reach={"VDD": (x_vdd, x_fold), "pc": (x_fold, 31.5), "vbpc": (x_fold, left["vbpc"])}, dummies=False)
     pp1 = Row("p", 29.5, y_pp, 2.0, 1.0, ["pc", "vbpc"], ["vbpc"], ["vbpc"], pp_buses,
-              reach={"pc": (x_n, 31.5), "vbpc": (29.5, left["vbpc"])}, dummies=False)
-    p1b = Row("p", x_n, 38.0 + below(3), 2.0, 4.0, ["vbnc", "VDD", "ns", "VDD", "ns", "VDD", "ns", "VDD"],
+              reach={"pc": (x_fold, 31.5), "vbpc": (29.5, left["vbpc"])}, dummies=False)
+    p1b = Row("p", x_fold, 38.0 + below(3), 2.0, 4.0, ["vbnc", "VDD", "ns", "VDD", "ns", "VDD", "ns", "VDD"],
               ["IB"] * 7, ["IB"], ["VDD", "ns", "vbnc"],
-              reach={"VDD": (x_vdd, 48.5), "IB": (x_ib, 48.5), "ns": (x_n, left["ns"]),
-                     "vbnc": (x_n, left["vbnc"])})
-    p1a = Row("p", x_n, 43.5 + below(4), 2.0, 4.0, ["IB", "VDD", "ns", "VDD", "ns", "VDD", "vbn"],
+              reach={"VDD": (x_vdd, 48.5), "IB": (x_ib, 48.5), "ns": (x_fold, left["ns"]),
+                     "vbnc": (x_fold, left["vbnc"])})
+    p1a = Row("p", x_fold, 43.5 + below(4), 2.0, 4.0, ["IB", "VDD", "ns", "VDD", "ns", "VDD", "vbn"],
               ["IB"] * 6, ["IB"], ["VDD", "ns", "IB", "vbn"],
-              reach={"VDD": (x_vdd, 44.0), "IB": (x_ib, 44.0), "ns": (x_n, left["ns"]),
+              reach={"VDD": (x_vdd, 44.0), "IB": (x_ib, 44.0), "ns": (x_fold, left["ns"]),
                      "vbn": (x_vbn, 44.0)})
     tap_p_high = strip_tap("n", 8.4, 48.9, 50.0, net_x=x_vdd)
 
@@ -308,32 +308,32 @@ def draw():
     label("metal3", "IB", x_ib, p1a.bus("IB"))
     trunk(x_vbn, p1a.bus("vbn"), *[y for row in n_rows.values() for y in row.ys("vbn")])
 
-    # col2: cascodes XMN3/XMN4 beside the folding pair
+    # right column: cascodes XMN3/XMN4 beside the folding pair
     n34_buses = ["fl", "fr", "pg", "OUT"]
     y_n34 = 5.0 + below(4)
-    n3 = Row("n", c2 + 2.1, y_n34, 4.0, 2.0, ["pg", "fl"], ["vbnc"], ["vbnc"], n34_buses,
-             reach={"fl": (right["fl"], c2 + 5.1), "pg": (right["pg"], c2 + 5.1), "vbnc": (right["vbnc"], c2 + 12.6)})
-    n4 = Row("n", c2 + 9.6, y_n34, 4.0, 2.0, ["fr", "OUT"], ["vbnc"], ["vbnc"], n34_buses,
-             reach={"fr": (right["fr"], c2 + 12.6), "OUT": (right["OUT"], c2 + 12.6), "vbnc": (right["vbnc"], c2 + 12.6)})
+    n3 = Row("n", right_x + 2.1, y_n34, 4.0, 2.0, ["pg", "fl"], ["vbnc"], ["vbnc"], n34_buses,
+             reach={"fl": (right["fl"], right_x + 5.1), "pg": (right["pg"], right_x + 5.1), "vbnc": (right["vbnc"], right_x + 12.6)})
+    n4 = Row("n", right_x + 9.6, y_n34, 4.0, 2.0, ["fr", "OUT"], ["vbnc"], ["vbnc"], n34_buses,
+             reach={"fr": (right["fr"], right_x + 12.6), "OUT": (right["OUT"], right_x + 12.6), "vbnc": (right["vbnc"], right_x + 12.6)})
 
     # input pair in its own well on ns: ABBA above BAAB, A on VCM, B on PM
-    x_in = c2 + 1.9
-    x_pm, x_vcm = c2 + 13.6, c2 + 14.4
-    rect("nwell", c2 + 0.6, 13.8, c2 + 10.2, 37.2)
-    tap_ns_low = strip_tap("n", c2 + 1.3, c2 + 9.5, 14.9, net_x=right["ns"])
+    x_in = right_x + 1.9
+    x_pm, x_vcm = right_x + 13.6, right_x + 14.4
+    rect("nwell", right_x + 0.6, 13.8, right_x + 10.2, 37.2)
+    tap_ns_low = strip_tap("n", right_x + 1.3, right_x + 9.5, 14.9, net_x=right["ns"])
     in_reach = {"ns": (right["ns"], x_in + 6.5), "fl": (right["fl"], x_in + 6.5), "fr": (right["fr"], x_in + 6.5),
                 "VCM": (x_in, x_vcm), "PM": (x_in, x_pm)}
     in2 = Row("p", x_in, 15.6 + below(3), 6.0, 1.0, ["fr", "ns", "fl", "ns", "fr"], ["PM", "VCM", "VCM", "PM"],
               ["VCM", "PM"], ["ns", "fl", "fr"], reach=in_reach)
     in1 = Row("p", x_in, 25.75 + below(3), 6.0, 1.0, ["fl", "ns", "fr", "ns", "fl"], ["VCM", "PM", "PM", "VCM"],
               ["VCM", "PM"], ["ns", "fl", "fr"], reach=in_reach)
-    tap_ns_high = strip_tap("n", c2 + 1.3, c2 + 9.5, 36.2, net_x=right["ns"])
+    tap_ns_high = strip_tap("n", right_x + 1.3, right_x + 9.5, 36.2, net_x=right["ns"])
 
     # load pair XMP5/XMP6 with the cascodes XMP7/XMP8 under them
-    rect("nwell", c2 + 1.2, 39.0, c2 + 17.4, 62.5)
-    x_vdd2 = c2 + 18.0
-    tap_v_low = strip_tap("n", c2 + 1.9, c2 + 16.7, 40.0, net_x=x_vdd2)
-    x56 = c2 + 4.8
+    rect("nwell", right_x + 1.2, 39.0, right_x + 17.4, 62.5)
+    x_vdd2 = right_x + 18.0
+    tap_v_low = strip_tap("n", right_x + 1.9, right_x + 16.7, 40.0, net_x=x_vdd2)
+    x56 = right_x + 4.8
     p78_buses = ["pl", "pr", "pg", "OUT"]
     y78 = 40.6 + below(4)
     p7 = Row("p", x56 - 1.5, y78, 8.0, 1.0, ["pg", "pl"], ["vbpc"], ["vbpc"], p78_buses,
@@ -342,7 +342,7 @@ def draw():
              reach={"OUT": (right["OUT"], x56 + 11.0), "vbpc": (right["vbpc"], x56 + 11.0)})
     p56 = Row("p", x56, 52.75 + below(3), 5.0, 4.0, ["pl", "VDD", "pr"], ["pg", "pg"], ["pg"], ["VDD", "pl", "pr"],
               reach={"pg": (right["pg"], x56 + 9.5), "VDD": (x56, x_vdd2)})
-    tap_v_high = strip_tap("n", c2 + 1.9, c2 + 16.7, 61.5, net_x=x_vdd2)
+    tap_v_high = strip_tap("n", right_x + 1.9, right_x + 16.7, 61.5, net_x=x_vdd2)
     trunk(x56 + 0.25, p56.bus("pl"), p7.bus("pl"))
     trunk(x56 + 9.25, p56.bus("pr"), p8.bus("pr"))
     trunk(x_vdd2, tap_v_low, p56.bus("VDD"), tap_v_high)
