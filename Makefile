@@ -62,7 +62,7 @@ build/layout/sampler.gds: layout/sampler.py
 # density is judged on the chip, not on this tile
 drc: build/layout/sampler.gds
 	rm -rf build/layout/drc && mkdir -p build/layout/drc
-	$(PYTHON_EXE) $(KLAYOUT_TECH)/drc/run_drc.py --path=$< --topcell=sampler --mp=1 --no_density \
+	@$(PYTHON_EXE) $(KLAYOUT_TECH)/drc/run_drc.py --path=$< --topcell=sampler --mp=1 --no_density \
 	  --run_dir=build/layout/drc > build/layout/drc/run.log 2>&1; \
 	  status=$$?; grep -E "error\(s\)" build/layout/drc/run.log | grep -v " 0 error"; \
 	  grep -E "Total DRC Run time" build/layout/drc/run.log; \
@@ -77,7 +77,7 @@ build/layout/sampler.cdl: circuits/sampler.spice circuits/ota1.spice
 
 lvs: build/layout/sampler.gds build/layout/sampler.cdl
 	rm -rf build/layout/lvs && mkdir -p build/layout/lvs
-	$(PYTHON_EXE) $(KLAYOUT_TECH)/lvs/run_lvs.py --layout=build/layout/sampler.gds --netlist=build/layout/sampler.cdl \
+	@$(PYTHON_EXE) $(KLAYOUT_TECH)/lvs/run_lvs.py --layout=build/layout/sampler.gds --netlist=build/layout/sampler.cdl \
 	  --topcell=sampler --run_dir=build/layout/lvs > build/layout/lvs/run.log 2>&1; \
 	  status=$$?; grep -E "Outcome|Run Time" build/layout/lvs/run.log; \
 	  if [ $$status -ne 0 ] || ! grep -q "Netlists match" build/layout/lvs/run.log; then \
