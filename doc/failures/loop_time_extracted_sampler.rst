@@ -8,4 +8,4 @@ Loop bench past the run limit with the extracted sampler
 | extracted | 0.0997 mV | 0.999786 | 1,869 s | 105,432 | 306 s |
 | schematic with estimated wire loads | 0.0985 mV | 0.999786 | 1,502 s | 105,641 | 148 s |
 
-Both runs took the same number of time points, so the extracted coupling capacitances cost time per point through a denser matrix, not extra points. The layout offers no cure for this, and the bench needs a longer limit for one run (``minutes``) in the sign-off configuration, which is still open.
+Both runs took the same number of time points, so the extracted coupling capacitances cost time per point through a denser matrix, not extra points. No layout change was tried against it. Until one is, the loop bench needs a longer limit for one run (``minutes``) in the sign-off configuration, which is still open.
