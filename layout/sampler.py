@@ -93,19 +93,23 @@ class Row:
     """One active strip of fingers sharing diffusion. Gates are contacted above it and reach
     metal2 buses there, sources and drains reach metal2 buses below it."""
 
-    def __init__(self, kind, x, y, w, l, regions, gates, gate_buses, sd_buses, reach=None, dummies=True):
-        reach = reach or {}
+    def __init__(self, kind, x, y, w, l, regions, gates, gate_buses, sd_buses, reach=None, dummy=None):
+        reach = dict(reach or {})
         pitch = l + SD
         self.x = x
         self.x1 = x + len(gates) * pitch + SD
         assert len(regions) == len(gates) + 1
         rect("activ", x, y, self.x1, y + w)
+        dummy_x = (x - 0.1 - l, self.x1 + 0.1) if dummy else ()
+        if dummy:
+            left, right = reach.get(dummy, (x, self.x1))
+            reach[dummy] = (min(left, dummy_x[0]), max(right, dummy_x[1] + l))
 
         # buses that some region or gate of this row uses, carried over to their trunks
         gate_y = {net: y + w + 0.95 + k * BUS_PITCH for k, net in enumerate(gate_buses)}
         sd_y = {net: y - 0.55 - k * BUS_PITCH for k, net in enumerate(sd_buses)}
         self.buses = {}
-        used = set(regions) | set(gates)
+        used = set(regions) | set(gates) | {dummy}
         for net, bus_y in list(gate_y.items()) + list(sd_y.items()):
             if net not in used:
                 continue
@@ -134,10 +138,19 @@ class Row:
             self.gates.setdefault(net, []).append(gc)
 
         # The kit's LVS keeps a dummy transistor with shorted terminals as a device,
-        # so the dummy fingers stand over field just beyond the active.
-        if dummies:
-            for dx in (x - 0.1 - l, self.x1 + 0.1):
-                rect("gatpoly", dx, y - ENDCAP, dx + l, y + w + ENDCAP)
+        # so the dummy fingers stand over field just beyond the active, tied to `dummy`.
+        for dx in dummy_x:
+            dc = dx + l / 2
+            if dummy in gate_y:
+                rect("gatpoly", dx, y - ENDCAP, dx + l, y + w + GATE_HEAD)
+                rect("cont", dc - CONT / 2, y + w + 0.22, dc + CONT / 2, y + w + 0.38)
+                rect("metal1", dc - STRIP / 2, y + w + 0.17, dc + STRIP / 2, gate_y[dummy] + 0.15)
+                via("metal1", "metal2", dc, gate_y[dummy])
+            else:
+                rect("gatpoly", dx, y - GATE_HEAD, dx + l, y + w + ENDCAP)
+                rect("cont", dc - CONT / 2, y - 0.38, dc + CONT / 2, y - 0.22)
+                rect("metal1", dc - STRIP / 2, sd_y[dummy] - 0.15, dc + STRIP / 2, y - 0.17)
+                via("metal1", "metal2", dc, sd_y[dummy])
 
         if kind == "p":
             rect("psd", x - 0.18, y - 0.4, self.x1 + 0.18, y + w + 0.4)
@@ -269,16 +282,16 @@ def draw():
         n_rows[name] = Row("n", x_fold, bottom + below(len(sd_buses)), 1.0, 8.0, regions, ["vbn"] * 5,
                            ["vbn"], sd_buses,
                            reach={"VSS": (x_vss, x_fold), "vbn": (x_vbn, 60.0), "fl": (x_fold, left["fl"]),
-                                  "fr": (x_fold, left["fr"]), "vbpc": (x_fold, left["vbpc"])})
+                                  "fr": (x_fold, left["fr"]), "vbpc": (x_fold, left["vbpc"])}, dummy="VSS")
     tap_n = strip_tap("p", 8.4, 67.6, 14.3, net_x=x_vss)
 
     # XMNC1 and the triode stack XMNC2/XMNC3
     y_nc = 25.4 + below(4)
     nc_buses = ["VSS", "nc", "nd", "vbnc"]
     nc23 = Row("n", x_fold, y_nc, 0.3, 10.0, ["nc", "nd", "VSS"], ["vbnc", "vbnc"], ["vbnc"], nc_buses,
-               reach={"VSS": (x_vss, x_fold), "nc": (x_fold, 43.0), "vbnc": (x_fold, left["vbnc"])}, dummies=False)
+               reach={"VSS": (x_vss, x_fold), "nc": (x_fold, 43.0), "vbnc": (x_fold, left["vbnc"])})
     nc1 = Row("n", 40.0, y_nc, 1.0, 2.0, ["vbnc", "nc"], ["vbnc"], ["vbnc"], nc_buses,
-              reach={"vbnc": (40.0, left["vbnc"]), "nc": (x_fold, 43.0)}, dummies=False)
+              reach={"vbnc": (40.0, left["vbnc"]), "nc": (x_fold, 43.0)})
 
     # p-channel bias in the left well: XMPP2/XMPP1, then the IB mirror rows
     rect("nwell", 7.7, 30.8, 49.6, 51.0)
@@ -286,17 +299,17 @@ def draw():
     y_pp = 32.5 + below(3)
     pp_buses = ["VDD", "pc", "vbpc"]
     pp2 = Row("p", x_fold, y_pp, 0.3, 10.0, ["VDD", "pc"], ["vbpc"], ["vbpc"], pp_buses,
-              reach={"VDD": (x_vdd, x_fold), "pc": (x_fold, 31.5), "vbpc": (x_fold, left["vbpc"])}, dummies=False)
+              reach={"VDD": (x_vdd, x_fold), "pc": (x_fold, 31.5), "vbpc": (x_fold, left["vbpc"])})
     pp1 = Row("p", 29.5, y_pp, 2.0, 1.0, ["pc", "vbpc"], ["vbpc"], ["vbpc"], pp_buses,
-              reach={"pc": (x_fold, 31.5), "vbpc": (29.5, left["vbpc"])}, dummies=False)
+              reach={"pc": (x_fold, 31.5), "vbpc": (29.5, left["vbpc"])})
     p1b = Row("p", x_fold, 38.0 + below(3), 2.0, 4.0, ["vbnc", "VDD", "ns", "VDD", "ns", "VDD", "ns", "VDD"],
               ["IB"] * 7, ["IB"], ["VDD", "ns", "vbnc"],
               reach={"VDD": (x_vdd, 48.5), "IB": (x_ib, 48.5), "ns": (x_fold, left["ns"]),
-                     "vbnc": (x_fold, left["vbnc"])})
+                     "vbnc": (x_fold, left["vbnc"])}, dummy="VDD")
     p1a = Row("p", x_fold, 43.5 + below(4), 2.0, 4.0, ["IB", "VDD", "ns", "VDD", "ns", "VDD", "vbn"],
               ["IB"] * 6, ["IB"], ["VDD", "ns", "IB", "vbn"],
               reach={"VDD": (x_vdd, 44.0), "IB": (x_ib, 44.0), "ns": (x_fold, left["ns"]),
-                     "vbn": (x_vbn, 44.0)})
+                     "vbn": (x_vbn, 44.0)}, dummy="VDD")
     tap_p_high = strip_tap("n", 8.4, 48.9, 50.0, net_x=x_vdd)
 
     # left channel trunks
@@ -312,9 +325,11 @@ def draw():
     n34_buses = ["fl", "fr", "pg", "OUT"]
     y_n34 = 5.0 + below(4)
     n3 = Row("n", right_x + 2.1, y_n34, 4.0, 2.0, ["pg", "fl"], ["vbnc"], ["vbnc"], n34_buses,
-             reach={"fl": (right["fl"], right_x + 5.1), "pg": (right["pg"], right_x + 5.1), "vbnc": (right["vbnc"], right_x + 12.6)})
+             reach={"fl": (right["fl"], right_x + 5.1), "pg": (right["pg"], right_x + 5.1),
+                    "vbnc": (right["vbnc"], right_x + 12.6)}, dummy="vbnc")
     n4 = Row("n", right_x + 9.6, y_n34, 4.0, 2.0, ["fr", "OUT"], ["vbnc"], ["vbnc"], n34_buses,
-             reach={"fr": (right["fr"], right_x + 12.6), "OUT": (right["OUT"], right_x + 12.6), "vbnc": (right["vbnc"], right_x + 12.6)})
+             reach={"fr": (right["fr"], right_x + 12.6), "OUT": (right["OUT"], right_x + 12.6),
+                    "vbnc": (right["vbnc"], right_x + 12.6)}, dummy="vbnc")
 
     # input pair in its own well on ns: ABBA above BAAB, A on VCM, B on PM
     x_in = right_x + 1.9
@@ -324,9 +339,9 @@ def draw():
     in_reach = {"ns": (right["ns"], x_in + 6.5), "fl": (right["fl"], x_in + 6.5), "fr": (right["fr"], x_in + 6.5),
                 "VCM": (x_in, x_vcm), "PM": (x_in, x_pm)}
     in2 = Row("p", x_in, 15.6 + below(3), 6.0, 1.0, ["fr", "ns", "fl", "ns", "fr"], ["PM", "VCM", "VCM", "PM"],
-              ["VCM", "PM"], ["ns", "fl", "fr"], reach=in_reach)
+              ["VCM", "PM"], ["ns", "fl", "fr"], reach=in_reach, dummy="ns")
     in1 = Row("p", x_in, 25.75 + below(3), 6.0, 1.0, ["fl", "ns", "fr", "ns", "fl"], ["VCM", "PM", "PM", "VCM"],
-              ["VCM", "PM"], ["ns", "fl", "fr"], reach=in_reach)
+              ["VCM", "PM"], ["ns", "fl", "fr"], reach=in_reach, dummy="ns")
     tap_ns_high = strip_tap("n", right_x + 1.3, right_x + 9.5, 36.2, net_x=right["ns"])
 
     # load pair XMP5/XMP6 with the cascodes XMP7/XMP8 under them
@@ -337,11 +352,11 @@ def draw():
     p78_buses = ["pl", "pr", "pg", "OUT"]
     y78 = 40.6 + below(4)
     p7 = Row("p", x56 - 1.5, y78, 8.0, 1.0, ["pg", "pl"], ["vbpc"], ["vbpc"], p78_buses,
-             reach={"pg": (right["pg"], x56 + 0.5), "vbpc": (right["vbpc"], x56 + 11.0)})
+             reach={"pg": (right["pg"], x56 + 0.5), "vbpc": (right["vbpc"], x56 + 11.0)}, dummy="vbpc")
     p8 = Row("p", x56 + 9.0, y78, 8.0, 1.0, ["pr", "OUT"], ["vbpc"], ["vbpc"], p78_buses,
-             reach={"OUT": (right["OUT"], x56 + 11.0), "vbpc": (right["vbpc"], x56 + 11.0)})
+             reach={"OUT": (right["OUT"], x56 + 11.0), "vbpc": (right["vbpc"], x56 + 11.0)}, dummy="vbpc")
     p56 = Row("p", x56, 52.75 + below(3), 5.0, 4.0, ["pl", "VDD", "pr"], ["pg", "pg"], ["pg"], ["VDD", "pl", "pr"],
-              reach={"pg": (right["pg"], x56 + 9.5), "VDD": (x56, x_vdd2)})
+              reach={"pg": (right["pg"], x56 + 9.5), "VDD": (x56, x_vdd2)}, dummy="VDD")
     tap_v_high = strip_tap("n", right_x + 1.9, right_x + 16.7, 61.5, net_x=x_vdd2)
     trunk(x56 + 0.25, p56.bus("pl"), p7.bus("pl"))
     trunk(x56 + 9.25, p56.bus("pr"), p8.bus("pr"))
@@ -382,7 +397,7 @@ def draw():
         reach = {"PM": (plan[0][5], plan_end), "VCM": (x_vcm, x1), "VSS": (x, x1 + 0.5),
                  "V1": (x, plan_end + 0.6)}
         rows[gate] = Row(kind, x, y_sw, w, l, ["PM", other], [gate], [gate], [other, "PM"],
-                         reach=reach, dummies=False)
+                         reach=reach)
         if kind == "p":
             rect("nwell", x - 0.7, y_sw - 0.7, x1 + 0.7, y_ntap + 1.0)
             strip_tap("n", x, x1, y_ntap)
