@@ -3,9 +3,9 @@ STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdc
 CONFIG = signoff/watcap.toml
 CORNER ?= tt
 
-.PHONY: all gmid sensor rtl test signoff loop check clean
+.PHONY: all gmid sensor rtl test signoff signoff-all loop check clean
 
-all: gmid sensor rtl
+all: gmid sensor rtl layout
 
 gmid: build/gmid/sg13_hv_nmos.csv
 
@@ -40,9 +40,13 @@ signoff: all
 loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-check: all test
-	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; done
+check: all test drc lvs signoff-all
+
+# every configuration, with the CPU time of the whole sign-off
+signoff-all: all
+	/usr/bin/time -f "sign-off CPU time: %U s user + %S s system, children included; wall time: %e s" \
+	  sh -c 'status=0; for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config || status=1; done; exit $$status'
 
 clean:
 	rm -rf build
