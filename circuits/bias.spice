@@ -15,14 +15,16 @@ XMP4 vn vp VDD VDD sg13_hv_pmos w=4u l=4u
 XR1 nres VSS VSS rppd w=0.5u l=44u b=9
 
 * start-up
-* The kick device holds xs low until the core conducts. XMS1 then charges xs to VDD and
-* both devices carry no current, so the start-up draws nothing once the reference runs.
-* 30 nA mirror of XMP3 charges xs in a few us
-XMS1 xs vp VDD VDD sg13_hv_pmos w=0.5u l=4u
-* kick into the diode node while xs is low
-XMS2 vn xs VDD VDD sg13_hv_pmos w=0.5u l=2u
-* 0.1 pF keeps xs at VSS during the supply ramp
-XCS xs VSS cap_cmim w=8u l=8u
+* The diode stack holds xs high while the core is off, so the core-off state is no DC
+* solution. Once the core runs XMS4 pulls xs low, and the stack alone draws 10 nA at tt
+* and 35 nA at ff, 70 C, 3.6 V.
+XMS1 s1 s1 VDD VDD sg13_hv_pmos w=0.3u l=10u
+XMS2 s2 s2 s1 VDD sg13_hv_pmos w=0.3u l=10u
+XMS3 xs xs s2 VDD sg13_hv_pmos w=0.3u l=10u
+* a quarter of XMN1, 60 nA against the stack's 35 nA at most
+XMS4 xs vn VSS VSS sg13_hv_nmos w=1u l=4u
+* kick into the diode node while xs is high
+XMS5 VDD xs vn VSS sg13_hv_nmos w=0.3u l=4u
 
 * outputs
 * half of XMN1: 0.12 uA into each amplifier's bias diode
@@ -34,4 +36,6 @@ XCW_vn vn VSS cparasitic c=8f
 XCW_vp vp VSS cparasitic c=8f
 XCW_nres nres VSS cparasitic c=5f
 XCW_xs xs VSS cparasitic c=3f
+XCW_s1 s1 VSS cparasitic c=2f
+XCW_s2 s2 VSS cparasitic c=2f
 .ends bias
