@@ -9,8 +9,8 @@ xdut vdd 0 vddd clk rst_n test pol vcm vrefp vrefn e1 e2 pm vout watcap
 C1 e1 pm {c0}
 C2 e2 pm {c0}
 
-* start near balance
-.ic v(vout)={vdd/2} v(xdut.xintegrator.sum)={vdd/2}
+* start 20 mV above balance, so that a loop that never updates reads 20 mV
+.ic v(vout)={vdd/2+0.02} v(xdut.xintegrator.sum)={vdd/2}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -18,7 +18,7 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vout) v(vcm)
-tran 50n 375u 0 200n
+tran 50n 240u 0 200n
 wrdata offset.dat v(clk) v(vout) v(vcm)
 .endc
 .end

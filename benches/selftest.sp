@@ -3,7 +3,7 @@ Watcap self-test, sensor at rest
 .include ../circuits/watcap.spice
 .include sequencer_cosim.spice
 
-* test mode from the frame boundary at cycle 4, 14 frames
+* test mode from the frame boundary at cycle 4, seven frames
 Vtest test 0 pwl(0 0 109.375u 0 109.38u {vddd})
 Vpol pol 0 {pol*vddd}
 xdut vdd 0 vddd clk rst_n test pol vcm vrefp vrefn e1 e2 pm vout watcap
@@ -20,9 +20,9 @@ set num_threads=1
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vout) v(vcm) v(test) v(xdut.v1)
-tran 50n 3.66m 0 200n
+save v(clk) v(vout) v(vcm) v(test) v(xdut.v1) v(e1) v(e2) v(vdd)
+tran 50n 1.86m 0 200n
 let v1 = v(xdut.v1)
-wrdata selftest.dat v(clk) v(vout) v(vcm) v(test) v1
+wrdata selftest.dat v(clk) v(vout) v(vcm) v(test) v1 v(e1) v(e2) v(vdd)
 .endc
 .end

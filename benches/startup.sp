@@ -1,14 +1,18 @@
-Watcap start-up from all nodes at 0 V after a supply ramp
-.param period=31.25u ramp={ramp_us*1u}
+Watcap start-up after a supply ramp, with VOUT driven to VSS first
+.param period=31.25u ramp={ramp_us*1u} refs={ramp_us*1u+395u}
 
 * supplies and references ramp together, reset released 20 us after the ramp
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Vddd vddd 0 pwl(0 0 {ramp} {vddd})
 Bcm vcm_source 0 v=v(vdd)/2
 Rcm vcm_source vcm 1k
-Brefp vrefp_source 0 v=max(v(vdd)/2+1, 0)
+
+* The references stay at VSS for twelve cycles after reset, so that the loop first drives
+* VOUT to VSS and then has to travel from there to x*Vo. Presetting Cf instead does not
+* survive the ramp, since the summing node discharges through S4b while VDD is near 0.
+Brefp vrefp_source 0 v=max(v(vdd)/2+1, 0)*min(max((time-{refs})/1u, 0), 1)
 Rrefp vrefp_source vrefp 1k
-Brefn vrefn_source 0 v=max(v(vdd)/2-1, 0)
+Brefn vrefn_source 0 v=max(v(vdd)/2-1, 0)*min(max((time-{refs})/1u, 0), 1)
 Rrefn vrefn_source vrefn 1k
 Vclk clk 0 pulse({vddd} 0 {period/2} 5n 5n {period/2-5n} {period})
 Vrst rst_n 0 pwl(0 0 {ramp+20u} 0 {ramp+20.005u} {vddd})
@@ -23,22 +27,30 @@ Vtest test 0 0
 Vpol pol 0 0
 xdut vdd 0 vddd clk rst_n test pol vcm vrefp vrefn e1 e2 pm vout watcap
 
-* sensor held at x = 0.25 by a steady 20.8 g
+* sensor held near x = 0.25 by a steady 20.8 g
 Vxin xin 0 0
 Vacc acc 0 20.8
 nsensor e1 e2 pm acc xin xout sensor_free
 .model sensor_free sensor follow=0
 
-.tran 50n {ramp+2.4m} 0 200n uic
+* a bias copy on a steady supply, whose operating point gives the running reference
+Vsteady steady 0 {vdd}
+xrunning steady 0 rib1 rib2 bias
+XRB1 rib1 rib1 steady steady sg13_hv_pmos w=2u l=4u
+XRB2 rib2 rib2 steady steady sg13_hv_pmos w=2u l=4u
+
+.ic v(vout)=0
+.tran 50n {ramp+2.4m} 0 200n
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vout) v(vcm) v(xdut.xbias.nres)
+save v(clk) v(vout) v(vcm) v(xdut.xbias.nres) v(xrunning.nres) v(xout)
 run
 let vres = v(xdut.xbias.nres)
-wrdata startup.dat v(clk) v(vout) v(vcm) vres
+let vres_running = v(xrunning.nres)
+wrdata startup.dat v(clk) v(vout) v(vcm) vres vres_running v(xout)
 .endc
 .end

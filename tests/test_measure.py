@@ -77,7 +77,7 @@ def test_measure_error_is_a_value_error():
 # held values
 
 def test_held_value_is_read_before_the_falling_edge():
-    columns = waves.loop_record(0.25)
+    columns = waves.loop_record(0.25, start=0.25)
     reads, values = held(columns)
     assert np.diff(reads) == pytest.approx(waves.PERIOD, rel=1e-6)
     assert reads[0] == pytest.approx(waves.read_time(0), abs=1e-9)
@@ -143,6 +143,16 @@ def test_loop_record_split_at_the_swap(first, second, gain):
     assert figures["gain"] == pytest.approx(gain, abs=2e-4)
 
 
+def test_loop_rejects_a_frozen_output():
+    case = CASES["loop"]
+    frozen = waves.loop_record(case["pos"], levels=[case["pos"]] * case["cycles"])
+    with pytest.raises(MeasureError, match="did not update"):
+        measure.loop_figures(frozen, waves.loop_record(case["neg"]))
+    with pytest.raises(MeasureError, match="did not update"):
+        measure.loop_figures(waves.loop_record(case["pos"]),
+                             waves.loop_record(case["neg"], levels=[case["neg"]] * case["cycles"]))
+
+
 def test_loop_record_without_a_swap():
     columns = waves.swapped_loop_record(0.2497, -0.2505)
     columns["v(swap)"] = np.zeros_like(columns["v(swap)"])
@@ -153,8 +163,70 @@ def test_loop_record_without_a_swap():
 @pytest.mark.parametrize("level", [-0.0032, 0.0032])
 def test_offset_keeps_its_sign(level):
     figures = measure.offset_figures(waves.offset_record(level))
-    assert figures["vm_mv"] == pytest.approx(1e3 * level, abs=0.01)
-    assert figures["vm_abs_mv"] == pytest.approx(3.2, abs=0.01)
+    assert figures["vm_mv"] == pytest.approx(1e3 * level, abs=1e-4)
+    assert figures["vm_abs_mv"] == pytest.approx(3.2, abs=1e-4)
+    assert figures["ratio"] == pytest.approx(0.75, abs=1e-6)
+
+
+def test_offset_is_the_limit_not_the_last_value():
+    # after nine updates from 20 mV, 1.7 mV of the start is still left in the last value
+    case = CASES["offset"]
+    figures = measure.offset_figures(waves.offset_record(case["level"]))
+    left = (case["start"] - case["level"]) * (1 - case["coefficient"]) ** (case["cycles"] - 1)
+    assert figures["last_mv"] == pytest.approx(1e3 * (case["level"] + left), abs=1e-3)
+    assert figures["start_mv"] == pytest.approx(1e3 * (case["start"] - case["level"]), abs=1e-3)
+
+
+@pytest.mark.parametrize("start, level", [(0.020, -0.0032), (-0.0032, 0.020)])
+def test_offset_from_either_side(start, level):
+    figures = measure.offset_figures(waves.offset_record(level, start=start))
+    assert figures["vm_mv"] == pytest.approx(1e3 * level, abs=1e-4)
+
+
+def test_offset_rejects_a_frozen_output():
+    levels = [0.0015] * CASES["offset"]["cycles"]
+    with pytest.raises(MeasureError, match="did not update"):
+        measure.offset_figures(waves.offset_record(0.0, levels=levels))
+
+
+def test_offset_rejects_a_run_without_sample_updates():
+    # no SAMPLE: VOUT stays at the start and only leaks 50 uV a cycle
+    levels = [0.020 - 50e-6 * k for k in range(CASES["offset"]["cycles"])]
+    with pytest.raises(MeasureError, match="does not converge"):
+        measure.offset_figures(waves.offset_record(0.0, levels=levels))
+
+
+def test_offset_rejects_a_run_that_starts_at_its_answer():
+    with pytest.raises(MeasureError, match="starts"):
+        measure.offset_figures(waves.offset_record(0.0015, start=0.0025))
+
+
+def test_offset_rejects_a_wrong_loop_coefficient():
+    with pytest.raises(MeasureError, match="shrink by"):
+        measure.offset_figures(waves.offset_record(-0.0032, coefficient=0.7))
+
+
+# convergence
+
+@pytest.mark.parametrize("start, limit", [(0.3, 0.1), (0.1, 0.3)])
+def test_geometric_convergence_known_answer(start, limit):
+    values = waves.geometric_levels(start, limit, 0.2, 6)
+    fit = measure.geometric_convergence(values, "case")
+    assert fit.limit == pytest.approx(limit, abs=1e-12)
+    assert fit.ratio == pytest.approx(0.8, abs=1e-12)
+    assert fit.distance == pytest.approx(start - limit, abs=1e-12)
+
+
+def test_geometric_convergence_needs_four_values():
+    with pytest.raises(MeasureError, match="3 held values"):
+        measure.geometric_convergence([0.3, 0.25, 0.21], "case")
+
+
+def test_geometric_convergence_rejects_a_ragged_record():
+    values = np.array(waves.geometric_levels(0.02, 0.0, 0.25, 8))
+    values[4] += 2e-3
+    with pytest.raises(MeasureError, match="depart"):
+        measure.geometric_convergence(values, "case")
 
 
 # settling
@@ -207,16 +279,38 @@ def nominal_shift():
     return measure.predict_selftest_shift(CASES["selftest"]["vdd"], 1)
 
 
-def selftest_expected(shift):
-    case = CASES["selftest"]
-    return shift * (1 - (1 - case["coefficient"]) ** (case["frames"] - 1))
-
-
 def test_prediction_against_the_plan():
     plan = CASES["selftest"]["plan"]
     for vdd, shift_mv in zip(plan["vdd"], plan["shift_mv"]):
         assert 1e3 * measure.predict_selftest_shift(vdd, 1) == pytest.approx(shift_mv, abs=0.1)
         assert 1e3 * measure.predict_selftest_shift(vdd, 0) == pytest.approx(-shift_mv, abs=0.1)
+
+
+@pytest.mark.parametrize("vm", [0.3, -0.2])
+def test_gap_voltages_of_a_frame(vm):
+    phases = measure.frame_phases(3.3, 1, vm)
+    assert sum(duration for duration, _, _ in phases) == pytest.approx(8 * waves.PERIOD)
+    force, precharge, hold, sample = phases
+    assert force[1:] == (3.3, 0.0)
+    assert precharge[0] == pytest.approx(1e-6)
+    assert precharge[1:] == pytest.approx((1.65, -1.65))
+    assert hold[1:] == (vm, vm)
+    # with the proof mass at the virtual ground the gaps see the references alone
+    assert sample == (waves.HALF, 1.0, -1.0)
+
+
+def test_gap_voltages_follow_the_polarity():
+    force, precharge, _, sample = measure.frame_phases(3.3, 0, 0.1)
+    assert force[1:] == (0.0, 3.3)
+    assert precharge[1:] == pytest.approx((-1.65, 1.65))
+    assert sample[1:] == (1.0, -1.0)
+
+
+def test_prediction_softens_with_the_reference():
+    # the references' field in SAMPLE pulls the mass further out, whatever Vm holds
+    x_low = measure.predict_selftest_shift(3.3, 1, vo=1.0) / 1.0
+    x_high = measure.predict_selftest_shift(3.3, 1, vo=2.0) / 2.0
+    assert x_high / x_low - 1 == pytest.approx(4.9e-4, rel=0.1)
 
 
 def test_prediction_scales_with_capacitance(nominal_shift):
@@ -250,9 +344,14 @@ def test_selftest_figures(nominal_shift):
     case = CASES["selftest"]
     figures = measure.selftest_figures(waves.selftest_record(nominal_shift), 3.3, 1)
     assert figures["predicted_mv"] == pytest.approx(1e3 * nominal_shift, rel=1e-9)
-    assert figures["shift_mv"] == pytest.approx(1e3 * selftest_expected(nominal_shift), abs=0.01)
+
+    # the limit of the frames, with no (1 - a)^n left
+    assert figures["shift_mv"] == pytest.approx(1e3 * nominal_shift, rel=1e-6)
+    left = (1 - case["coefficient"]) ** 6
+    assert figures["shift_read_mv"] == pytest.approx(1e3 * nominal_shift * (1 - left), rel=1e-6)
+    assert figures["ratio"] == pytest.approx(1 - case["coefficient"], abs=1e-9)
     assert figures["baseline_mv"] == pytest.approx(1e3 * case["baseline"], abs=0.01)
-    assert figures["error_pct"] < 1
+    assert figures["error_pct"] < 1e-3
     assert figures["v1_max_v"] == pytest.approx(case["v1_peak"])
 
 
@@ -261,8 +360,34 @@ def test_selftest_polarity(nominal_shift, pol):
     sign = 1 if pol == 1 else -1
     right = measure.selftest_figures(waves.selftest_record(sign * nominal_shift), 3.3, pol)
     wrong = measure.selftest_figures(waves.selftest_record(-sign * nominal_shift), 3.3, pol)
-    assert right["error_pct"] < 1
-    assert wrong["error_pct"] == pytest.approx(200, abs=1)
+    assert right["error_pct"] < 1e-3
+    assert wrong["error_pct"] == pytest.approx(200, abs=1e-3)
+
+
+def test_selftest_needs_seven_frames(nominal_shift):
+    measure.selftest_figures(waves.selftest_record(nominal_shift, frames=7), 3.3, 1)
+    with pytest.raises(MeasureError, match="6 test frames read, 7 needed"):
+        measure.selftest_figures(waves.selftest_record(nominal_shift, frames=6), 3.3, 1)
+
+
+def test_selftest_rejects_a_frozen_output(nominal_shift):
+    case = CASES["selftest"]
+    levels = [0.6] * (case["cycles_before"] + 8 * case["frames"])
+    with pytest.raises(MeasureError, match="did not update"):
+        measure.selftest_figures(waves.selftest_record(0.0, levels=levels), 3.3, 1)
+
+
+def test_selftest_rejects_a_loop_that_hardly_moves():
+    with pytest.raises(MeasureError, match="did not update"):
+        measure.selftest_figures(waves.selftest_record(0.0015), 3.3, 1)
+
+
+@pytest.mark.parametrize("overshoot, worst", [((0.3, 0.1), 0.3), ((0.1, 0.3), 0.3),
+                                              ((-0.2, -0.2), -0.2)])
+def test_electrode_overshoot_takes_the_worst(nominal_shift, overshoot, worst):
+    columns = waves.selftest_record(nominal_shift, overshoot=overshoot)
+    figures = measure.selftest_figures(columns, 3.3, 1)
+    assert figures["electrode_overshoot_v"] == pytest.approx(worst, abs=1e-9)
 
 
 def test_selftest_charge_dump_shows(nominal_shift):
@@ -282,10 +407,13 @@ def test_selftest_charge_dump_shows(nominal_shift):
 
 
 def test_selftest_reference_sag_is_not_an_output_excursion(nominal_shift):
-    # VCM sags 0.45 V while VOUT holds still: Vm moves, VOUT does not
+    # VCM sags 0.45 V at each precharge while VOUT holds still: Vm moves, VOUT does not
+    case = CASES["selftest"]
     columns = waves.selftest_record(nominal_shift)
-    sag = np.where((columns["time"] % (8 * waves.PERIOD)) < 0.2e-6, 0.45, 0.0)
-    sag[columns["time"] < 5 * waves.PERIOD] = 0.0
+    sag = np.zeros_like(columns["time"])
+    for frame in range(case["frames"]):
+        start = waves.hold_start(case["cycles_before"] + 8 * frame + 7)
+        sag[(columns["time"] >= start) & (columns["time"] < start + 0.2e-6)] = 0.45
     columns["v(vcm)"] = columns["v(vcm)"] - sag
     figures = measure.selftest_figures(columns, 3.3, 1)
     assert figures["vout_peak_mv"] < 12
@@ -293,7 +421,7 @@ def test_selftest_reference_sag_is_not_an_output_excursion(nominal_shift):
 
 def test_selftest_needs_three_cycles_before_test(nominal_shift):
     columns = waves.selftest_record(nominal_shift)
-    late = columns["time"] >= waves.hold_start(4)
+    late = columns["time"] >= waves.hold_start(CASES["selftest"]["cycles_before"] - 2)
     trimmed = {name: values[late] for name, values in columns.items()}
     with pytest.raises(MeasureError, match="2 held values before TEST"):
         measure.selftest_figures(trimmed, 3.3, 1)
@@ -316,14 +444,38 @@ def test_startup_figures():
     assert figures["settle_ms"] == pytest.approx(1e3 * (settled - ramp_end), abs=1e-6)
     assert figures["reference_ms"] == pytest.approx(1e3 * case["vres_tau"] * math.log(10),
                                                     abs=2e-4)
+    assert figures["reference_mv"] == pytest.approx(1e3 * case["vres_final"], rel=1e-9)
     assert figures["final_mv"] == pytest.approx(250, abs=0.01)
+    assert figures["vm_error_mv"] == pytest.approx(-0.2, abs=0.01)
+    assert figures["lowest_mv"] == pytest.approx(-1650, abs=0.01)
 
 
 def test_startup_final_value_is_the_mean_of_the_last_five():
-    levels = [0.25] * CASES["startup"]["cycles"]
+    levels = waves.startup_levels(CASES["startup"])
     levels[-5:] = [0.2505, 0.2495, 0.2505, 0.2495, 0.2505]
     figures = measure.startup_figures(waves.startup_record(levels=levels), 10e-6)
     assert figures["final_mv"] == pytest.approx(250.1, abs=0.01)
+
+
+def test_startup_rejects_a_frozen_output():
+    # Vm frozen at +600 mV with the sensor at x = 0.25
+    levels = [0.6] * CASES["startup"]["cycles"]
+    with pytest.raises(MeasureError, match="x\\*Vo"):
+        measure.startup_figures(waves.startup_record(levels=levels), 10e-6)
+
+
+def test_startup_rejects_a_loop_that_starts_at_its_answer():
+    levels = [0.2502] * CASES["startup"]["cycles"]
+    with pytest.raises(MeasureError, match="did not update"):
+        measure.startup_figures(waves.startup_record(levels=levels), 10e-6)
+
+
+@pytest.mark.parametrize("position", [0.2445, 0.2555])
+def test_startup_compares_with_the_sensor_position(position):
+    columns = waves.startup_record(position=np.full_like(waves.startup_record()["time"],
+                                                         position))
+    with pytest.raises(MeasureError, match="from x\\*Vo"):
+        measure.startup_figures(columns, 10e-6)
 
 
 def test_startup_rejects_a_small_final_value():
@@ -333,16 +485,95 @@ def test_startup_rejects_a_small_final_value():
 
 
 def test_startup_rejects_a_record_that_never_settles():
-    levels = [0.25 + 0.01 * (-1) ** k for k in range(CASES["startup"]["cycles"])]
+    levels = waves.startup_levels(CASES["startup"])
+    levels[-12:] = [0.2502 + 0.004 * (-1) ** k for k in range(12)]
     with pytest.raises(MeasureError, match="does not settle"):
         measure.startup_figures(waves.startup_record(levels=levels), 10e-6)
 
 
-def test_startup_rejects_a_reference_that_never_settles():
+def test_startup_rejects_a_dead_reference():
     columns = waves.startup_record()
-    columns["v(vres)"] = 0.4 + 0.1 * np.sin(2 * np.pi * columns["time"] / 100e-6)
+    columns["v(vres)"] = np.full_like(columns["time"], 1e-6)
     with pytest.raises(MeasureError, match="reference"):
         measure.startup_figures(columns, 10e-6)
+
+
+@pytest.mark.parametrize("scale", [0.85, 1.15])
+def test_startup_rejects_a_reference_off_its_running_value(scale):
+    columns = waves.startup_record()
+    columns["v(vres)"] = columns["v(vres)"] * scale
+    with pytest.raises(MeasureError, match="reference"):
+        measure.startup_figures(columns, 10e-6)
+
+
+def test_startup_rejects_a_reference_that_never_settles():
+    columns = waves.startup_record()
+    columns["v(vres)"] = 0.0535 + 0.01 * np.sin(2 * np.pi * columns["time"] / 100e-6)
+    with pytest.raises(MeasureError, match="reference"):
+        measure.startup_figures(columns, 10e-6)
+
+
+def test_startup_rejects_a_copy_that_does_not_run():
+    columns = waves.startup_record()
+    columns["v(vres_running)"] = np.full_like(columns["time"], 3e-8)
+    columns["v(vres)"] = np.full_like(columns["time"], 3e-8)
+    with pytest.raises(MeasureError, match="not running"):
+        measure.startup_figures(columns, 10e-6)
+
+
+# bias start-up
+
+def test_bias_start_figures():
+    case = CASES["bias_start"]
+    figures = measure.bias_start_figures(waves.bias_start_record())
+    enter = case["tau"] * math.log(10)
+    # a 0.1 us grid
+    assert figures["start_us"] == pytest.approx(1e6 * (case["start_delay"] + enter), abs=0.15)
+    assert figures["restart_us"] == pytest.approx(1e6 * (case["restart_delay"] + enter), abs=0.15)
+    assert figures["reference_mv"] == pytest.approx(53.5, rel=1e-9)
+    assert figures["dip_low_pct"] < 1
+
+
+@pytest.mark.parametrize("start_delay, restart_delay", [(20e-6, 3e-6), (3e-6, 20e-6)])
+def test_bias_start_and_restart_are_told_apart(start_delay, restart_delay):
+    figures = measure.bias_start_figures(
+        waves.bias_start_record(start_delay=start_delay, restart_delay=restart_delay))
+    enter = 1e6 * CASES["bias_start"]["tau"] * math.log(10)
+    assert figures["start_us"] == pytest.approx(1e6 * start_delay + enter, abs=0.15)
+    assert figures["restart_us"] == pytest.approx(1e6 * restart_delay + enter, abs=0.15)
+
+
+def test_bias_start_rejects_a_dead_reference():
+    columns = waves.bias_start_record()
+    columns["v(vres)"] = np.full_like(columns["time"], 1e-6)
+    with pytest.raises(MeasureError, match="does not start"):
+        measure.bias_start_figures(columns)
+
+
+def test_bias_start_rejects_a_reference_that_stays_off_after_the_dip():
+    columns = waves.bias_start_record(restart_delay=1.0)
+    with pytest.raises(MeasureError, match="run again"):
+        measure.bias_start_figures(columns)
+
+
+def test_bias_start_rejects_a_run_that_starts_running():
+    columns = waves.bias_start_record(start_delay=-1e-3)
+    with pytest.raises(MeasureError, match="not off"):
+        measure.bias_start_figures(columns)
+
+
+def test_bias_start_rejects_a_copy_that_does_not_run():
+    columns = waves.bias_start_record(running=None)
+    columns["v(vres_running)"] = np.full_like(columns["time"], 3e-8)
+    with pytest.raises(MeasureError, match="not running"):
+        measure.bias_start_figures(columns)
+
+
+def test_bias_start_needs_a_dip():
+    columns = waves.bias_start_record()
+    columns["v(vdd)"] = np.full_like(columns["time"], 3.3)
+    with pytest.raises(MeasureError, match="never dips"):
+        measure.bias_start_figures(columns)
 
 
 # command line
@@ -356,6 +587,7 @@ def run_folder(tmp_path, nominal_shift):
     waves.write(tmp_path / "settling.dat", waves.settling_record())
     waves.write(tmp_path / "selftest.dat", waves.selftest_record(nominal_shift))
     waves.write(tmp_path / "startup.dat", waves.startup_record())
+    waves.write(tmp_path / "bias_start.dat", waves.bias_start_record(), bare_names=("vres",))
     return tmp_path
 
 
@@ -380,7 +612,7 @@ def test_cli_benches(run_folder, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_POL", "1")
     monkeypatch.setenv("SIGNOFF_RAMP_US", "10")
     expected = {"offset": "vm_abs_mv", "settling": "cycles", "selftest": "error_pct",
-                "startup": "settle_ms"}
+                "startup": "settle_ms", "bias_start": "restart_us"}
     for bench, name in expected.items():
         assert measure.main([bench, "--dir", str(run_folder)]) == 0
         assert name in figures_of(capsys.readouterr().out)

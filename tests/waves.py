@@ -85,11 +85,16 @@ def write(path, columns, bare_names=()):
 
 # bench records
 
-def loop_record(level, inverted=False, bump=None, dip_fraction=None):
+def loop_record(level, inverted=False, bump=None, dip_fraction=None, start=0.0, levels=None):
+    """Vm converging from start to level, fast enough that the last value is level."""
     case = CASES["loop"]
     cycles = case["cycles"]
     time = time_axis(cycles)
-    vm = held_wave(time, [level] * cycles,
+    if levels is None:
+        levels = [start]
+        while len(levels) < cycles:
+            levels.append(levels[-1] + case["coefficient"] * (level - levels[-1]))
+    vm = held_wave(time, levels,
                    dip_fraction=case["dip_fraction"] if dip_fraction is None else dip_fraction,
                    dip_tau=case["dip_tau"], bump=case["bump"] if bump is None else bump)
     clk = square(time, case["vddd"], cycles, inverted=inverted)
@@ -98,7 +103,7 @@ def loop_record(level, inverted=False, bump=None, dip_fraction=None):
 
 def swapped_loop_record(first, second):
     """Two loop records end to end, with the pair swap at the join."""
-    head, tail = loop_record(first), loop_record(second)
+    head, tail = loop_record(first), loop_record(second, start=first)
     shift = head["time"][-1] + (head["time"][-1] - head["time"][-2])
     columns = {name: np.concatenate((head[name], tail[name] + (shift if name == "time" else 0)))
                for name in head}
@@ -106,11 +111,24 @@ def swapped_loop_record(first, second):
     return columns
 
 
-def offset_record(level):
+def geometric_levels(start, limit, coefficient, cycles):
+    levels = [start]
+    while len(levels) < cycles:
+        levels.append(levels[-1] + coefficient * (limit - levels[-1]))
+    return levels
+
+
+def offset_record(level, start=None, coefficient=None, levels=None):
+    """Held values converging from the run's start towards the offset level."""
     case = CASES["offset"]
-    time = time_axis(case["cycles"])
-    vm = held_wave(time, [level] * case["cycles"], dip_fraction=0.16, bump=0.01)
-    return record(time, square(time, case["vddd"], case["cycles"]), vm, case["vcm"])
+    if levels is None:
+        levels = geometric_levels(case["start"] if start is None else start, level,
+                                  case["coefficient"] if coefficient is None else coefficient,
+                                  case["cycles"])
+    cycles = len(levels)
+    time = time_axis(cycles)
+    vm = held_wave(time, levels, dip_fraction=0.16, bump=0.01)
+    return record(time, square(time, case["vddd"], cycles), vm, case["vcm"])
 
 
 def settling_levels(initial, final, coefficient, before, after):
@@ -139,23 +157,28 @@ def settling_record(initial=None, final=None, cycles_after=None, follow=True):
     return record(time, square(time, case["vddd"], cycles), vm, case["vcm"], xin=xin)
 
 
-def selftest_levels(shift, case):
-    before = case["cycles_before"]
-    levels = [case["baseline"]] * before
+def selftest_levels(shift, case, frames=None):
+    """Vm held in each cycle: baseline, then one update a frame at the frame's end."""
+    levels = [case["baseline"]] * case["cycles_before"]
     frame_level = case["baseline"]
-    for _ in range(case["frames"]):
+    for _ in range(case["frames"] if frames is None else frames):
         levels += [frame_level] * 8
         frame_level += case["coefficient"] * (case["baseline"] + shift - frame_level)
     return levels
 
 
-def selftest_record(shift, jump=0.0):
+def selftest_turn_on(case):
+    """TEST rises as the last cycle before the first frame enters SAMPLE."""
+    return hold_start(case["cycles_before"] - 1) + HALF
+
+
+def selftest_record(shift, jump=0.0, frames=None, levels=None, overshoot=(0.0, 0.0)):
     case = CASES["selftest"]
-    levels = selftest_levels(shift, case)
+    levels = selftest_levels(shift, case, frames) if levels is None else levels
     cycles = len(levels)
     before = case["cycles_before"]
-    turn_on = hold_start(before)
-    time = time_axis(cycles)
+    turn_on = selftest_turn_on(case)
+    time = time_axis(cycles, breakpoints=[turn_on - EDGE / 2, turn_on + EDGE / 2])
 
     # the HOLD after FORCE falls in the last cycle of each frame
     jumps = np.zeros(cycles)
@@ -166,7 +189,15 @@ def selftest_record(shift, jump=0.0):
     v1 = np.where(time >= turn_on, case["v1_level"], case["vcm"])
     v1[np.argmin(np.abs(time - hold_start(before + 20)))] = case["v1_peak"]
     v1[np.argmin(np.abs(time - hold_start(2)))] = case["v1_peak_before"]
-    return record(time, square(time, case["vddd"], cycles), vm, case["vcm"], test=test, v1=v1)
+
+    # electrodes on VOUT, with one spike of E1 above VDD and one of E2 below VSS
+    vdd = np.full_like(time, case["vdd"])
+    e1 = case["vcm"] + vm
+    e2 = case["vcm"] + vm
+    e1[np.argmin(np.abs(time - hold_start(before + 7)))] = case["vdd"] + overshoot[0]
+    e2[np.argmin(np.abs(time - hold_start(before + 15)))] = -overshoot[1]
+    return record(time, square(time, case["vddd"], cycles), vm, case["vcm"], test=test, v1=v1,
+                  e1=e1, e2=e2, vdd=vdd)
 
 
 def startup_levels(case):
@@ -178,7 +209,7 @@ def startup_levels(case):
     return levels
 
 
-def startup_record(levels=None, vres=None):
+def startup_record(levels=None, vres=None, running=None, position=None):
     case = CASES["startup"]
     levels = startup_levels(case) if levels is None else levels
     cycles = len(levels)
@@ -187,5 +218,37 @@ def startup_record(levels=None, vres=None):
     if vres is None:
         late = np.clip(time - ramp_end, 0.0, None)
         vres = case["vres_final"] * (1 - np.exp(-late / case["vres_tau"]))
+    if running is None:
+        running = np.full_like(time, case["vres_final"])
+    if position is None:
+        position = np.full_like(time, case["position"])
     vm = held_wave(time, levels, dip_fraction=0.16, bump=0.01)
-    return record(time, square(time, case["vddd"], cycles), vm, case["vcm"], vres=vres)
+    return record(time, square(time, case["vddd"], cycles), vm, case["vcm"], vres=vres,
+                  vres_running=running, xout=position)
+
+
+def bias_start_record(running=None, vdd=None, start_delay=None, restart_delay=None):
+    """Resistor voltage of a bias that starts from off, stops in a supply dip and
+    starts again, each start an exponential after its delay."""
+    case = CASES["bias_start"]
+    dip = case["dip"]
+    edges = [dip["start"], dip["start"] + dip["edge"], dip["end"] - dip["edge"], dip["end"]]
+    time = np.unique(np.round(np.concatenate([
+        np.linspace(0.0, case["stop"], int(round(case["stop"] / case["step"])) + 1), edges]), 12))
+    if vdd is None:
+        vdd = np.interp(time, edges, [case["vdd"], dip["level"], dip["level"], case["vdd"]])
+    level = case["reference"]
+    tau = case["tau"]
+    start_delay = case["start_delay"] if start_delay is None else start_delay
+    restart_delay = case["restart_delay"] if restart_delay is None else restart_delay
+
+    first = np.clip(time - start_delay, 0.0, None)
+    vres = level * (1 - np.exp(-first / tau))
+    vres = np.where(time >= dip["start"], level * np.exp(-(time - dip["start"]) / tau), vres)
+    second = np.clip(time - dip["end"] - restart_delay, 0.0, None)
+    vres = np.where(time >= dip["end"],
+                    level * np.exp(-(time - dip["start"]) / tau)
+                    + level * (1 - np.exp(-second / tau)), vres)
+    if running is None:
+        running = np.full_like(time, level)
+    return {"time": time, "v(vdd)": vdd, "v(vres)": vres, "v(vres_running)": running}

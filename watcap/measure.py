@@ -16,10 +16,27 @@ SETTLING_CYCLES = 50
 SETTLING_FINAL = (45, 50)
 SETTLING_BAND = 0.01
 SELFTEST_BASELINE_CYCLES = 3
+SELFTEST_FIT_FRAMES = (3, 6)
+SELFTEST_MIN_SHIFT = 2e-3
 STARTUP_FINAL_READS = 5
 STARTUP_VM_BAND = 0.01
+STARTUP_VM_TOLERANCE = 5e-3
+STARTUP_MIN_TRAVEL = 1.0
 STARTUP_REFERENCE_BAND = 0.10
 STARTUP_MIN_VM = 0.05
+OFFSET_FIT_FIRST = 2
+OFFSET_MIN_DISTANCE = 5e-3
+LOOP_MIN_TRAVEL = 0.1
+BIAS_BAND = 0.10
+BIAS_MIN_REFERENCE = 0.02
+BIAS_OFF_FRACTION = 0.01
+BIAS_SUPPLY_DIP = 0.99
+BIAS_HOLD = 5e-6
+
+# 1 - a for a loop coefficient between 0.1 and 0.5
+RATIO_RANGE = (0.5, 0.9)
+GEOMETRIC_MISFIT = 0.05
+STEP_FLOOR = 1e-6
 
 WAVE_COLUMNS = ("time", "v(clk)", "v(vout)", "v(vcm)")
 
@@ -193,6 +210,51 @@ def last_cycle_mean(time, clk, vm):
     return window_mean(time, vm, clock.rising[-2], clock.rising[-1])
 
 
+# convergence of the loop
+
+@dataclass
+class Convergence:
+    limit: float
+    ratio: float
+    distance: float
+    misfit: float
+
+
+def geometric_convergence(values, what):
+    """Fit values[k] = limit + distance * ratio**k to consecutive held values.
+
+    The ratio is the loop's 1 - a, so a record whose values do not shrink towards a
+    limit at that rate (frozen, drifting, or never updated) is refused.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.size < 4:
+        raise MeasureError(f"{what}: {values.size} held values, at least 4 needed for a fit")
+    steps = np.diff(values)
+    if np.max(np.abs(steps)) < STEP_FLOOR:
+        raise MeasureError(f"{what}: Vm never changes, so the loop did not update")
+    power = float(np.dot(steps[:-1], steps[:-1]))
+    ratio = float(np.dot(steps[:-1], steps[1:]) / power)
+    low, high = RATIO_RANGE
+    if not low <= ratio <= high:
+        raise MeasureError(f"{what}: successive updates shrink by {ratio:.4g}, outside "
+                           f"{low} to {high}, so the loop does not converge as it should")
+    basis = np.column_stack((np.ones(values.size), ratio ** np.arange(values.size)))
+    (limit, distance), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    misfit = float(np.sqrt(np.mean((values - basis @ (limit, distance)) ** 2)))
+    if misfit > GEOMETRIC_MISFIT * abs(distance):
+        raise MeasureError(f"{what}: held values depart from a geometric convergence by "
+                           f"{1e3 * misfit:.3g} mV rms against {1e3 * abs(distance):.3g} mV")
+    return Convergence(float(limit), ratio, float(distance), misfit)
+
+
+def require_travel(held, final, minimum, what):
+    travel = float(np.max(np.abs(held - final)))
+    if travel < minimum:
+        raise MeasureError(f"{what}: Vm stays within {1e3 * travel:.4g} mV of its final value, "
+                           f"at least {1e3 * minimum:.4g} mV expected, so the loop did not update")
+    return travel
+
+
 # loop and offset
 
 def loop_figures(positive, negative, vo=VO):
@@ -201,7 +263,9 @@ def loop_figures(positive, negative, vo=VO):
     mid = {}
     for label, wave in (("pos", positive), ("neg", negative)):
         vm = vm_of(wave)
-        held[label] = held_values(wave["time"], wave["v(clk)"], vm)[1][-1]
+        values = held_values(wave["time"], wave["v(clk)"], vm)[1]
+        held[label] = values[-1]
+        require_travel(values, held[label], LOOP_MIN_TRAVEL, f"x = {label}")
         mid[label] = mid_hold_values(wave["time"], wave["v(clk)"], vm)[1][-1]
         figures[f"vm_{label}_mv"] = 1e3 * held[label]
         figures[f"mean_{label}_mv"] = 1e3 * last_cycle_mean(wave["time"], wave["v(clk)"], vm)
@@ -222,11 +286,24 @@ def split_at_swap(wave):
 
 
 def offset_figures(wave):
+    """Offset as the limit that the held values converge to from the run's start.
+
+    The first held values carry the start from the deck's initial condition, so the
+    fit begins at OFFSET_FIT_FIRST.
+    """
     vm = vm_of(wave)
-    last = held_values(wave["time"], wave["v(clk)"], vm)[1][-1]
+    held = held_values(wave["time"], wave["v(clk)"], vm)[1]
+    fit = geometric_convergence(held[OFFSET_FIT_FIRST:], "offset")
+    start = float(held[0]) - fit.limit
+    if abs(start) < OFFSET_MIN_DISTANCE:
+        raise MeasureError(f"offset: the run starts {1e3 * abs(start):.3g} mV from its limit, "
+                           f"at least {1e3 * OFFSET_MIN_DISTANCE:.3g} mV expected")
     return {
-        "vm_abs_mv": 1e3 * abs(last),
-        "vm_mv": 1e3 * last,
+        "vm_abs_mv": 1e3 * abs(fit.limit),
+        "vm_mv": 1e3 * fit.limit,
+        "last_mv": 1e3 * float(held[-1]),
+        "start_mv": 1e3 * start,
+        "ratio": fit.ratio,
         "mean_mv": 1e3 * last_cycle_mean(wave["time"], wave["v(clk)"], vm),
     }
 
@@ -270,10 +347,12 @@ def settling_figures(wave, vo=VO):
     if before.size == 0:
         raise MeasureError("no held value before the step")
     initial = float(before[-1])
-    cycles, final = settling_count(held[reads > step], initial)
+    after = held[reads > step]
+    cycles, final = settling_count(after, initial)
 
     # a loop that does not follow the step has no settling time worth printing
     expected = (xin[-1] - xin[0]) * vo
+    require_travel(np.append(initial, after), final, 0.5 * abs(expected), "settling")
     if (final - initial) / expected < 0.5:
         raise MeasureError(f"Vm moved {1e3 * (final - initial):.4g} mV for a step of "
                            f"{1e3 * expected:.4g} mV")
@@ -282,12 +361,36 @@ def settling_figures(wave, vo=VO):
 
 # self-test
 
-def _selftest_run(vdd, pol, vo, sensor, period, precharge, force_halves, frame_halves,
-                  frames, steps_per_half):
+def frame_phases(vdd, pol, vm, vo=VO, period=PERIOD, precharge=1e-6, force_halves=14,
+                 frame_halves=16):
+    """Gap voltages (E1 - PM, E2 - PM) through one test frame, as (seconds, v1, v2).
+
+    FORCE puts one electrode on VDD and the proof mass on VSS. The precharge lifts the
+    proof mass to VCM while the electrodes still sit on VDD and VSS. In HOLD both
+    electrodes sit on VOUT and the proof mass on VCM, and in SAMPLE the proof mass is
+    the virtual ground at VCM while the electrodes sit on the references.
+    """
     if pol not in (0, 1):
         raise MeasureError(f"polarity must be 0 or 1, not {pol}")
     if not 0 <= force_halves <= frame_halves - 2:
         raise MeasureError("a test frame needs room for HOLD and SAMPLE after FORCE")
+    half = 0.5 * period
+    sign = 1 if pol == 1 else -1
+    phases = [(force_halves * half, *((vdd, 0.0) if pol == 1 else (0.0, vdd))),
+              (precharge, 0.5 * sign * vdd, -0.5 * sign * vdd),
+              (half - precharge, vm, vm)]
+
+    # frames shorter than nominal fill the rest with HOLD
+    idle_halves = frame_halves - force_halves - 2
+    if idle_halves:
+        phases.append((idle_halves * half, vm, vm))
+
+    phases.append((half, vo, -vo))
+    return phases
+
+
+def _selftest_run(vdd, pol, vo, sensor, period, precharge, force_halves, frame_halves,
+                  frames, steps_per_half):
     half = 0.5 * period
     w0 = math.sqrt(sensor.stiffness / sensor.mass)
     q = sensor.stiffness / (sensor.damping * w0)
@@ -309,21 +412,14 @@ def _selftest_run(vdd, pol, vo, sensor, period, precharge, force_halves, frame_h
             u += h * (k1u + 2 * k2u + 2 * k3u + k4u) / 6
         return x, u
 
-    forced = (vdd, 0.0) if pol == 1 else (0.0, vdd)
-    idle_halves = frame_halves - force_halves - 2
     x = u = vm = 0.0
     start = end = 0.0
     for _ in range(frames):
-        x, u = advance(x, u, force_halves * half, *forced)
-        x, u = advance(x, u, precharge, 0.5 * vdd, 0.5 * vdd)
-        x, u = advance(x, u, half - precharge, vm, vm)
-
-        # frames shorter than nominal fill the rest with HOLD
-        if idle_halves:
-            x, u = advance(x, u, idle_halves * half, vm, vm)
-
+        phases = frame_phases(vdd, pol, vm, vo, period, precharge, force_halves, frame_halves)
+        for duration, v1, v2 in phases[:-1]:
+            x, u = advance(x, u, duration, v1, v2)
         start = x
-        x, u = advance(x, u, half, vo - vm, -vo - vm)
+        x, u = advance(x, u, *phases[-1])
         end = x
         vm = end * vo
     return start, end
@@ -348,6 +444,33 @@ def predict_selftest_shift(vdd, pol, vo=VO, cscale=1.0, **frame):
     return end * vo
 
 
+def frame_reads(clock, reads, held, turn_on):
+    """Frame start times and the value held just before each test frame's SAMPLE.
+
+    The sequencer takes TEST at the first rising CLK edge after it rises, and each
+    frame ends with one HOLD and one SAMPLE, so the read in the eighth HOLD of frame j
+    carries j updates of the test mode.
+    """
+    edges = clock.rising[clock.rising > turn_on]
+    starts = edges[::FRAME_PERIODS]
+    values = []
+    for start in starts:
+        last_hold = start + (FRAME_PERIODS - 1) * PERIOD
+        inside = (reads > last_hold) & (reads < last_hold + 0.5 * PERIOD)
+        if not inside.any():
+            break
+        values.append(float(held[inside][-1]))
+    return starts, np.array(values)
+
+
+def electrode_overshoot(wave):
+    """Largest excursion of E1 or E2 above VDD or below VSS, in volts."""
+    vdd = wave["v(vdd)"]
+    beyond = [wave[name] - vdd for name in ("v(e1)", "v(e2)")]
+    beyond += [-wave[name] for name in ("v(e1)", "v(e2)")]
+    return float(np.max(beyond))
+
+
 def selftest_figures(wave, vdd, pol, cscale=1.0, vo=VO):
     time = wave["time"]
     vm = vm_of(wave)
@@ -362,11 +485,23 @@ def selftest_figures(wave, vdd, pol, cscale=1.0, vo=VO):
     if before.size < SELFTEST_BASELINE_CYCLES:
         raise MeasureError(f"only {before.size} held values before TEST, "
                            f"{SELFTEST_BASELINE_CYCLES} needed")
-    after = reads > turn_on
-    if not after.any():
+    if not (reads > turn_on).any():
         raise MeasureError("no held value after TEST")
-    baseline = float(np.mean(before[-SELFTEST_BASELINE_CYCLES:]))
-    shift = float(held[-1]) - baseline
+
+    # The shift is the limit of the frames' geometric convergence, so no residue of
+    # (1 - a)^n is left however few frames are run. The baseline is the value held
+    # just before the first update in test mode.
+    clock = Clock.from_record(time, wave["v(clk)"])
+    starts, frames = frame_reads(clock, reads, held, turn_on)
+    first, last = SELFTEST_FIT_FRAMES
+    if frames.size <= last:
+        raise MeasureError(f"only {frames.size} test frames read, {last + 1} needed")
+    fit = geometric_convergence(frames[first:last + 1], "self-test")
+    baseline = float(frames[0])
+    shift = fit.limit - baseline
+    if abs(shift) < SELFTEST_MIN_SHIFT:
+        raise MeasureError(f"self-test: Vm moved {1e3 * shift:.3g} mV, at least "
+                           f"{1e3 * SELFTEST_MIN_SHIFT:.3g} mV expected, so the loop did not update")
     predicted = predict_selftest_shift(vdd, pol, vo=vo, cscale=cscale)
 
     # VOUT itself against the value that each instant settles to, so that a sag of the
@@ -377,21 +512,23 @@ def selftest_figures(wave, vdd, pol, cscale=1.0, vo=VO):
     following = np.searchsorted(reads, time[window], side="left")
     peak = float(np.max(np.abs(vout[window] - vout_held[following])))
 
-    clock = Clock.from_record(time, wave["v(clk)"])
-    edges = clock.rising[clock.rising > turn_on]
-    if edges.size < FRAME_PERIODS + 1:
+    # last whole frame, against the value read before its SAMPLE
+    whole = np.flatnonzero(starts + FRAME_PERIODS * PERIOD <= time[-1])
+    if whole.size == 0 or whole[-1] >= frames.size:
         raise MeasureError("no whole test frame after TEST")
-    frame_start, frame_stop = edges[-FRAME_PERIODS - 1], edges[-1]
-    frame_reads = held[(reads > frame_start) & (reads < frame_stop)]
-    frame_mean = window_mean(time, vm, frame_start, frame_stop)
+    frame = int(whole[-1])
+    frame_mean = window_mean(time, vm, starts[frame], starts[frame] + FRAME_PERIODS * PERIOD)
 
     return {
         "shift_mv": 1e3 * shift,
         "predicted_mv": 1e3 * predicted,
         "error_pct": 100 * abs(shift - predicted) / abs(predicted),
+        "shift_read_mv": 1e3 * (frames[last] - baseline),
+        "ratio": fit.ratio,
         "vout_peak_mv": 1e3 * peak,
-        "frame_mean_diff_mv": 1e3 * (frame_mean - frame_reads[-1]),
+        "frame_mean_diff_mv": 1e3 * (frame_mean - frames[frame]),
         "v1_max_v": float(np.max(wave["v(v1)"][time >= turn_on])),
+        "electrode_overshoot_v": electrode_overshoot(wave),
         "baseline_mv": 1e3 * baseline,
     }
 
@@ -408,20 +545,31 @@ def _settled_from(times, values, final, band):
     return times[outside[-1] + 1]
 
 
-def startup_figures(wave, ramp_end):
+def running_reference(values, what):
+    """Resistor voltage of the bias copy that runs on a steady supply."""
+    expected = float(np.mean(values))
+    if expected < BIAS_MIN_REFERENCE:
+        raise MeasureError(f"{what}: the running copy's resistor node sits at "
+                           f"{1e3 * expected:.4g} mV, so it is not running")
+    if np.ptp(values) > 0.01 * expected:
+        raise MeasureError(f"{what}: the running copy's resistor node moves by "
+                           f"{1e3 * float(np.ptp(values)):.4g} mV")
+    return expected
+
+
+def startup_figures(wave, ramp_end, vo=VO):
     time = wave["time"]
     figures = {}
 
     vres = wave["v(vres)"]
-    reference_final = float(vres[-1])
-    if reference_final == 0:
-        raise MeasureError("reference node ends at zero")
-    settled = _settled_from(time, vres, reference_final,
-                            STARTUP_REFERENCE_BAND * abs(reference_final))
+    expected = running_reference(wave["v(vres_running)"], "start-up")
+    settled = _settled_from(time, vres, expected, STARTUP_REFERENCE_BAND * expected)
     if settled is None or time[-1] - settled < STARTUP_FINAL_READS * PERIOD:
-        raise MeasureError("reference current does not settle within the record")
+        raise MeasureError(f"reference ends at {1e3 * float(vres[-1]):.4g} mV and does not "
+                           f"settle within {100 * STARTUP_REFERENCE_BAND:.0f}% of the running "
+                           f"copy's {1e3 * expected:.4g} mV")
     figures["reference_ms"] = 1e3 * max(0.0, settled - ramp_end)
-    figures["reference_final_v"] = reference_final
+    figures["reference_mv"] = 1e3 * expected
 
     reads, held = held_values(time, wave["v(clk)"], vm_of(wave))
     if held.size < 2 * STARTUP_FINAL_READS:
@@ -429,12 +577,63 @@ def startup_figures(wave, ramp_end):
     final = float(np.mean(held[-STARTUP_FINAL_READS:]))
     if abs(final) < STARTUP_MIN_VM:
         raise MeasureError(f"final Vm {1e3 * final:.4g} mV is too small for a 1% band")
+
+    # the sensor's own position over the same cycles is the answer
+    clock = Clock.from_record(time, wave["v(clk)"])
+    if clock.rising.size < STARTUP_FINAL_READS + 1:
+        raise MeasureError("too few clock cycles for the sensor's position")
+    position = window_mean(time, wave["v(xout)"], clock.rising[-STARTUP_FINAL_READS - 1],
+                           clock.rising[-1])
+    error = final - position * vo
+    if abs(error) > STARTUP_VM_TOLERANCE:
+        raise MeasureError(f"Vm settles at {1e3 * final:.4g} mV, {1e3 * error:+.4g} mV from "
+                           f"x*Vo = {1e3 * position * vo:.4g} mV")
+    require_travel(held, final, STARTUP_MIN_TRAVEL, "start-up")
+
     settled = _settled_from(reads, held, final, STARTUP_VM_BAND * abs(final))
     if settled is None or settled > reads[-STARTUP_FINAL_READS]:
         raise MeasureError("Vm does not settle within the record")
     figures["settle_ms"] = 1e3 * max(0.0, settled - ramp_end)
     figures["final_mv"] = 1e3 * final
+    figures["vm_error_mv"] = 1e3 * error
+    figures["lowest_mv"] = 1e3 * float(np.min(held))
     return figures
+
+
+def bias_start_figures(wave):
+    """Start of the bias from its core-off state, and its restart after a supply dip."""
+    time = wave["time"]
+    vdd = wave["v(vdd)"]
+    vres = wave["v(vres)"]
+    expected = running_reference(wave["v(vres_running)"], "bias")
+    band = BIAS_BAND * expected
+
+    if abs(vres[0]) > BIAS_OFF_FRACTION * expected:
+        raise MeasureError(f"the core starts at {1e3 * float(vres[0]):.4g} mV, not off")
+    low = np.flatnonzero(vdd < BIAS_SUPPLY_DIP * vdd[0])
+    if low.size == 0:
+        raise MeasureError("the supply never dips")
+    if low[-1] + 1 == time.size:
+        raise MeasureError("the supply does not return after its dip")
+    dip_start, dip_end = time[low[0]], time[low[-1] + 1]
+
+    before = time < dip_start
+    started = _settled_from(time[before], vres[before], expected, band)
+    if started is None or dip_start - started < BIAS_HOLD:
+        raise MeasureError("the reference does not start before the supply dip")
+
+    after = time >= dip_end
+    restarted = _settled_from(time[after], vres[after], expected, band)
+    if restarted is None or time[-1] - restarted < BIAS_HOLD:
+        raise MeasureError("the reference does not run again after the supply dip")
+
+    during = (time >= dip_start) & (time < dip_end)
+    return {
+        "start_us": 1e6 * (started - time[0]),
+        "restart_us": 1e6 * (restarted - dip_end),
+        "reference_mv": 1e3 * expected,
+        "dip_low_pct": 100 * float(np.min(vres[during])) / expected,
+    }
 
 
 # command line
@@ -467,12 +666,16 @@ def measure(bench, directory):
         vdd = _environment("SIGNOFF_VDD")
         pol = _environment("SIGNOFF_POL", int)
         cscale = _environment("SIGNOFF_CSCALE") if "SIGNOFF_CSCALE" in os.environ else 1.0
-        wave = load(directory, "selftest.dat", WAVE_COLUMNS + ("v(test)", "v(v1)"))
+        columns = WAVE_COLUMNS + ("v(test)", "v(v1)", "v(e1)", "v(e2)", "v(vdd)")
+        wave = load(directory, "selftest.dat", columns)
         return selftest_figures(wave, vdd, pol, cscale=cscale)
     if bench == "startup":
         ramp_end = 1e-6 * _environment("SIGNOFF_RAMP_US")
-        return startup_figures(load(directory, "startup.dat", WAVE_COLUMNS + ("v(vres)",)),
-                               ramp_end)
+        columns = WAVE_COLUMNS + ("v(vres)", "v(vres_running)", "v(xout)")
+        return startup_figures(load(directory, "startup.dat", columns), ramp_end)
+    if bench == "bias_start":
+        columns = ("time", "v(vdd)", "v(vres)", "v(vres_running)")
+        return bias_start_figures(load(directory, "bias_start.dat", columns))
     raise MeasureError(f"no measurement for bench '{bench}'")
 
 
@@ -486,7 +689,8 @@ def format_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m watcap.measure")
-    parser.add_argument("bench", choices=("loop", "offset", "settling", "selftest", "startup"))
+    parser.add_argument("bench", choices=("loop", "offset", "settling", "selftest", "startup",
+                                          "bias_start"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
