@@ -230,7 +230,7 @@ def geometric_convergence(values, what):
     if values.size < 4:
         raise MeasureError(f"{what}: {values.size} held values, at least 4 needed for a fit")
     steps = np.diff(values)
-    if np.max(np.abs(steps)) < STEP_FLOOR:
+    if np.max(np.abs(steps[:-1])) < STEP_FLOOR:
         raise MeasureError(f"{what}: Vm never changes, so the loop did not update")
     power = float(np.dot(steps[:-1], steps[:-1]))
     ratio = float(np.dot(steps[:-1], steps[1:]) / power)
@@ -261,11 +261,11 @@ def loop_figures(positive, negative, vo=VO):
     figures = {}
     held = {}
     mid = {}
-    for label, wave in (("pos", positive), ("neg", negative)):
+    for label, sign, wave in (("pos", "+", positive), ("neg", "-", negative)):
         vm = vm_of(wave)
         values = held_values(wave["time"], wave["v(clk)"], vm)[1]
         held[label] = values[-1]
-        require_travel(values, held[label], LOOP_MIN_TRAVEL, f"x = {label}")
+        require_travel(values, held[label], LOOP_MIN_TRAVEL, f"x = {sign}0.25")
         mid[label] = mid_hold_values(wave["time"], wave["v(clk)"], vm)[1][-1]
         figures[f"vm_{label}_mv"] = 1e3 * held[label]
         figures[f"mean_{label}_mv"] = 1e3 * last_cycle_mean(wave["time"], wave["v(clk)"], vm)
@@ -288,8 +288,8 @@ def split_at_swap(wave):
 def offset_figures(wave):
     """Offset as the limit that the held values converge to from the run's start.
 
-    The first held values carry the start from the deck's initial condition, so the
-    fit begins at OFFSET_FIT_FIRST.
+    The sequencer's first SAMPLE comes after the second read, and the update from the
+    preset state is not yet geometric, so the fit begins at OFFSET_FIT_FIRST.
     """
     vm = vm_of(wave)
     held = held_values(wave["time"], wave["v(clk)"], vm)[1]
