@@ -40,7 +40,7 @@ XRB1 rib1 rib1 steady steady sg13_hv_pmos w=2u l=4u
 XRB2 rib2 rib2 steady steady sg13_hv_pmos w=2u l=4u
 
 .ic v(vout)=0
-.tran 50n {ramp+2.4m} 0 200n
+.tran 50n {ramp+2.2m} 0 200n
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
