@@ -383,7 +383,7 @@ def test_selftest_rejects_a_loop_that_hardly_moves():
 
 
 @pytest.mark.parametrize("overshoot, worst", [((0.3, 0.1), 0.3), ((0.1, 0.3), 0.3),
-                                              ((-0.2, -0.2), -0.2)])
+                                              ((-0.2, -0.2), 0.0)])
 def test_electrode_overshoot_takes_the_worst(nominal_shift, overshoot, worst):
     columns = waves.selftest_record(nominal_shift, overshoot=overshoot)
     figures = measure.selftest_figures(columns, 3.3, 1)

@@ -464,11 +464,12 @@ def frame_reads(clock, reads, held, turn_on):
 
 
 def electrode_overshoot(wave):
-    """Largest excursion of E1 or E2 above VDD or below VSS, in volts."""
+    """Largest excursion of E1 or E2 above VDD or below VSS, in volts, or 0 when both
+    stay between the rails."""
     vdd = wave["v(vdd)"]
     beyond = [wave[name] - vdd for name in ("v(e1)", "v(e2)")]
     beyond += [-wave[name] for name in ("v(e1)", "v(e2)")]
-    return float(np.max(beyond))
+    return max(0.0, float(np.max(beyond)))
 
 
 def selftest_figures(wave, vdd, pol, cscale=1.0, vo=VO):
