@@ -20,9 +20,9 @@ Iinj 0 inn dc 0 ac 0
 XC3 pm v1 cap_cmim w=57.7u l=57.7u
 XSRN pm vdd v1 0 sg13_hv_nmos w=0.5u l=0.5u
 XSRP pm 0 v1 vdd sg13_hv_pmos w=1u l=0.5u
-XSM pm 0 0 0 sg13_hv_nmos w=1u l=0.5u
-XSMCN pm 0 vcm 0 sg13_hv_nmos w=2u l=0.5u
-XSMCP pm vdd vcm vdd sg13_hv_pmos w=4u l=0.5u
+XSM pm 0 0 0 sg13_hv_nmos w=0.3u l=1u
+XSMCN pm 0 vcm 0 sg13_hv_nmos w=0.6u l=0.5u
+XSMCP pm vdd vcm vdd sg13_hv_pmos w=2u l=0.5u
 
 * C4 on V1 through S4a, S4b open; the integrator's own OTA2 idles
 xintegrator vdd 0 vcm v1 vout_idle ib2 vdd 0 0 vdd integrator

@@ -9,11 +9,11 @@ XC3 PM V1 cap_cmim w=57.7u l=57.7u
 XSRN PM R V1 VSS sg13_hv_nmos w=0.5u l=0.5u
 XSRP PM RB V1 VDD sg13_hv_pmos w=1u l=0.5u
 
-* proof mass to vss during force, 16 pC in 100 ns
-XSM PM M VSS VSS sg13_hv_nmos w=1u l=0.5u
+* proof mass to vss in force, weak so that PM moves at about 25 mV/ns and the electrodes stay inside the rails
+XSM PM M VSS VSS sg13_hv_nmos w=0.3u l=1u
 
-* precharge to vcm, about 15 pF settled in 1 us with the 1 kohm reference
-XSMCN PM MC VCM VSS sg13_hv_nmos w=2u l=0.5u
-XSMCP PM MCB VCM VDD sg13_hv_pmos w=4u l=0.5u
+* precharge to vcm, about 25 mV/ns on PM and within 0.06 mV of VCM after the 1 us precharge
+XSMCN PM MC VCM VSS sg13_hv_nmos w=0.6u l=0.5u
+XSMCP PM MCB VCM VDD sg13_hv_pmos w=2u l=0.5u
 
 .ends sampler

@@ -3,9 +3,9 @@ import argparse
 import gdstk
 
 # switches that another sizing may change, width and length in um
-S_M = (1.0, 0.5)
-S_MC_N = (2.0, 0.5)
-S_MC_P = (4.0, 0.5)
+S_M = (0.3, 1.0)
+S_MC_N = (0.6, 0.5)
+S_MC_P = (2.0, 0.5)
 
 # reset switch
 S_R_N = (0.5, 0.5)
