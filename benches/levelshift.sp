@@ -1,13 +1,17 @@
 Level shifters and phase generator through a request sequence
 .param t1=10u
 
-* requests on vddd through the kit buffers, 5 ns edges
+* requests through 1 kohm and kit buffers on vddd, 5 ns edges
 Vvdd vdd 0 {vdd}
 Vvddd vddd 0 {vddd}
-Vhold hold_in 0 pwl(0 {vddd} 10u {vddd} 10.005u 0 20u 0 20.005u {vddd} 30u {vddd} 30.005u 0 40u 0 40.005u {vddd} 50u {vddd} 50.005u 0 70u 0 70.005u {vddd})
-Vsample sample_in 0 pwl(0 0 10u 0 10.005u {vddd} 20u {vddd} 20.005u 0 50u 0 50.005u {vddd} 60u {vddd} 60.005u 0 80u 0 80.005u {vddd} 90u {vddd} 90.005u 0)
-Vforcep forcep_in 0 pwl(0 0 30u 0 30.005u {vddd} 40u {vddd} 40.005u 0)
-Vforcen forcen_in 0 pwl(0 0 60u 0 60.005u {vddd} 70u {vddd} 70.005u 0)
+Vhold hold_source 0 pwl(0 {vddd} 10u {vddd} 10.005u 0 20u 0 20.005u {vddd} 30u {vddd} 30.005u 0 40u 0 40.005u {vddd} 50u {vddd} 50.005u 0 70u 0 70.005u {vddd})
+Vsample sample_source 0 pwl(0 0 10u 0 10.005u {vddd} 20u {vddd} 20.005u 0 50u 0 50.005u {vddd} 60u {vddd} 60.005u 0 80u 0 80.005u {vddd} 90u {vddd} 90.005u 0)
+Vforcep forcep_source 0 pwl(0 0 30u 0 30.005u {vddd} 40u {vddd} 40.005u 0)
+Vforcen forcen_source 0 pwl(0 0 60u 0 60.005u {vddd} 70u {vddd} 70.005u 0)
+Rhold hold_source hold_in 1k
+Rsample sample_source sample_in 1k
+Rforcep forcep_source forcep_in 1k
+Rforcen forcen_source forcen_in 1k
 xbh hold_d hold_in vddd 0 sg13g2_buf_1
 xbs sample_d sample_in vddd 0 sg13g2_buf_1
 xbp forcep_d forcep_in vddd 0 sg13g2_buf_1
@@ -17,10 +21,10 @@ Cws sample_d 0 30f
 Cwp forcep_d 0 30f
 Cwn forcen_d 0 30f
 
-xlsh vdd 0 vddd hold_d hold holdb levelshift
-xlss vdd 0 vddd sample_d sample sampleb levelshift
-xlsp vdd 0 vddd forcep_d forcep forcepb levelshift
-xlsn vdd 0 vddd forcen_d forcen forcenb levelshift
+xlsh vdd 0 vddd hold_d hold holdb 0 levelshift
+xlss vdd 0 vddd sample_d sample sampleb 0 levelshift
+xlsp vdd 0 vddd forcep_d forcep forcepb 0 levelshift
+xlsn vdd 0 vddd forcen_d forcen forcenb 0 levelshift
 xpg vdd 0 hold holdb sample sampleb forcep forcepb forcen forcenb r rb a ab b bb eo eob fp fpb fn fnb m mb mc mcb phasegen
 
 * switch gate loads
@@ -44,8 +48,8 @@ Cmcb mcb 0 20f
 * one shifter powering up without vddd, fast and slow supply ramp
 Vramp1 vdd_fast 0 pwl(0 0 10u {vdd})
 Vramp2 vdd_slow 0 pwl(0 0 90u {vdd})
-xoff1 vdd_fast 0 0 0 off_fast off_fastb levelshift
-xoff2 vdd_slow 0 0 0 off_slow off_slowb levelshift
+xoff1 vdd_fast 0 0 0 off_fast off_fastb 0 levelshift
+xoff2 vdd_slow 0 0 0 off_slow off_slowb 0 levelshift
 
 .option method=gear reltol=1e-4
 .control
