@@ -1,19 +1,6 @@
 .subckt watcap VDD VSS VDDD CLK RST_N TEST POL VCM VREFP VREFN E1 E2 PM VOUT
 
-* sequencer and its output buffers on vddd
-xsequencer VDDD VSS CLK RST_N TEST POL HOLDS SAMPLES FORCEPS FORCENS sequencer
-xbufhold HOLDD HOLDS VDDD VSS sg13g2_buf_1
-xbufsample SAMPLED SAMPLES VDDD VSS sg13g2_buf_1
-xbufforcep FORCEPD FORCEPS VDDD VSS sg13g2_buf_1
-xbufforcen FORCEND FORCENS VDDD VSS sg13g2_buf_1
-
-* requests into the vdd domain
-xlshold VDD VSS VDDD HOLDD HOLDH HOLDHB levelshift
-xlssample VDD VSS VDDD SAMPLED SAMPLEH SAMPLEHB levelshift
-xlsforcep VDD VSS VDDD FORCEPD FORCEPH FORCEPHB levelshift
-xlsforcen VDD VSS VDDD FORCEND FORCENH FORCENHB levelshift
-
-xphasegen VDD VSS HOLDH HOLDHB SAMPLEH SAMPLEHB FORCEPH FORCEPHB FORCENH FORCENHB R RB A AB B BB EO EOB FP FPB FN FNB M MB MC MCB phasegen
+xcontrol VDD VSS VDDD CLK RST_N TEST POL IB1 R RB A AB B BB EO EOB FP FPB FN FNB M MB MC MCB control
 
 * analog path
 xbias VDD VSS IB1 IB2 bias
@@ -23,24 +10,8 @@ xintegrator VDD VSS VCM V1 VOUT IB2 A AB B BB integrator
 xexcitation VDD VSS VOUT VREFP VREFN E1 E2 EO EOB B BB FP FPB FN FNB excitation
 
 * long nets between blocks
-XCW_holds HOLDS VSS cparasitic c=10f
-XCW_samples SAMPLES VSS cparasitic c=10f
-XCW_forceps FORCEPS VSS cparasitic c=10f
-XCW_forcens FORCENS VSS cparasitic c=10f
-XCW_holdd HOLDD VSS cparasitic c=30f
-XCW_sampled SAMPLED VSS cparasitic c=30f
-XCW_forcepd FORCEPD VSS cparasitic c=30f
-XCW_forcend FORCEND VSS cparasitic c=30f
 XCW_ib1 IB1 VSS cparasitic c=30f
 XCW_ib2 IB2 VSS cparasitic c=30f
-XCW_hold HOLDH VSS cparasitic c=10f
-XCW_holdb HOLDHB VSS cparasitic c=10f
-XCW_sample SAMPLEH VSS cparasitic c=10f
-XCW_sampleb SAMPLEHB VSS cparasitic c=10f
-XCW_forcep FORCEPH VSS cparasitic c=10f
-XCW_forcepb FORCEPHB VSS cparasitic c=10f
-XCW_forcen FORCENH VSS cparasitic c=10f
-XCW_forcenb FORCENHB VSS cparasitic c=10f
 XCW_r R VSS cparasitic c=15f
 XCW_rb RB VSS cparasitic c=15f
 XCW_a A VSS cparasitic c=15f
@@ -58,3 +29,38 @@ XCW_mb MB VSS cparasitic c=15f
 XCW_mc MC VSS cparasitic c=15f
 XCW_mcb MCB VSS cparasitic c=15f
 .ends watcap
+
+* Sequencer, level shifters, vddd detector and phase generator. IB is the
+* amplifiers' bias gate, from which the detector takes its current.
+.subckt control VDD VSS VDDD CLK RST_N TEST POL IB R RB A AB B BB EO EOB FP FPB FN FNB M MB MC MCB
+
+* sequencer on vddd, held in reset while vddd is too low for the level shifters
+xreset RESET_N RST_N SUPPLY_OK VDDD VSS sg13g2_and2_1
+xsequencer VDDD VSS CLK RESET_N TEST POL HOLDD SAMPLED FORCEPD FORCEND sequencer
+xvdddet VDD VSS VDDD IB CLEAR SUPPLY_OK vdddet
+
+* requests into the vdd domain
+xlshold VDD VSS VDDD HOLDD HOLDH HOLDHB CLEAR levelshift
+xlssample VDD VSS VDDD SAMPLED SAMPLEH SAMPLEHB CLEAR levelshift
+xlsforcep VDD VSS VDDD FORCEPD FORCEPH FORCEPHB CLEAR levelshift
+xlsforcen VDD VSS VDDD FORCEND FORCENH FORCENHB CLEAR levelshift
+
+xphasegen VDD VSS HOLDH HOLDHB SAMPLEH SAMPLEHB FORCEPH FORCEPHB FORCENH FORCENHB R RB A AB B BB EO EOB FP FPB FN FNB M MB MC MCB phasegen
+
+* long nets
+XCW_reset_n RESET_N VSS cparasitic c=10f
+XCW_supply_ok SUPPLY_OK VSS cparasitic c=10f
+XCW_clear CLEAR VSS cparasitic c=40f
+XCW_holdd HOLDD VSS cparasitic c=40f
+XCW_sampled SAMPLED VSS cparasitic c=40f
+XCW_forcepd FORCEPD VSS cparasitic c=40f
+XCW_forcend FORCEND VSS cparasitic c=40f
+XCW_hold HOLDH VSS cparasitic c=10f
+XCW_holdb HOLDHB VSS cparasitic c=10f
+XCW_sample SAMPLEH VSS cparasitic c=10f
+XCW_sampleb SAMPLEHB VSS cparasitic c=10f
+XCW_forcep FORCEPH VSS cparasitic c=10f
+XCW_forcepb FORCEPHB VSS cparasitic c=10f
+XCW_forcen FORCENH VSS cparasitic c=10f
+XCW_forcenb FORCENHB VSS cparasitic c=10f
+.ends control

@@ -19,6 +19,18 @@ module sequencer (
 
     localparam logic [2:0] LAST_PERIOD = 3'd7;
 
+    // Reset is asserted at once and released on a falling edge, half a period
+    // ahead of the first rising edge that can start the sequence. rst_n also
+    // carries the vddd detector, so the state left by a supply loss never runs.
+    logic reset_n;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_n <= 1'b0;
+        else
+            reset_n <= 1'b1;
+    end
+
     // frame state, rising edge
     logic       running;
     logic       testing;
@@ -30,13 +42,15 @@ module sequencer (
     logic       next_polarity;
     logic [2:0] next_period;
 
+    // The first cycle after reset is a normal one, so that HOLD and SAMPLE follow
+    // a reset or a supply loss at once even with TEST held high.
     assign boundary      = !running || !testing || period == LAST_PERIOD;
-    assign next_testing  = boundary ? test : testing;
+    assign next_testing  = boundary ? test && running : testing;
     assign next_polarity = boundary ? pol : polarity;
     assign next_period   = boundary ? 3'd0 : period + 3'd1;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             running  <= 1'b0;
             testing  <= 1'b0;
             polarity <= 1'b0;
@@ -77,15 +91,15 @@ module sequencer (
     logic [3:0] fall_q;
     logic [3:0] request;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
             rise_q <= HOLD;
         else
             rise_q <= rise_code ^ fall_q;
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n)
             fall_q <= HOLD;
         else
             fall_q <= fall_code ^ rise_q;
