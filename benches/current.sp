@@ -11,8 +11,10 @@ Vrefp vrefp_source 0 {vdd/2+1}
 Rrefp vrefp_source vrefp 1k
 Vrefn vrefn_source 0 {vdd/2-1}
 Rrefn vrefn_source vrefn 1k
-Vclk clk 0 pulse({vddd} 0 {period/2} 5n 5n {period/2-5n} {period})
-Vrst rst_n 0 pwl(0 0 10u 0 10.005u {vddd})
+Vclk clk_source 0 pulse({vddd} 0 {period/2} 5n 5n {period/2-5n} {period})
+Rclk clk_source clk 1k
+Vrst rst_source 0 pwl(0 0 10u 0 10.005u {vddd})
+Rrst rst_source rst_n 1k
 Cout vout 0 10p
 Cpe1 e1 0 2p
 Cpe2 e2 0 2p
@@ -20,14 +22,17 @@ Cppm pm 0 2p
 
 .include ../circuits/watcap.spice
 .include $ROOT/build/rtl/sequencer_gates.spice
-Vtest test 0 0
-Vpol pol 0 0
+Vtest test_source 0 0
+Rtest test_source test 1k
+Vpol pol_source 0 0
+Rpol pol_source pol 1k
 xdut vdd 0 vddd clk rst_n test pol vcm vrefp vrefn e1 e2 pm vout watcap
 C1 e1 pm {c0}
 C2 e2 pm {c0}
 
 .ic v(vout)={vdd/2} v(xdut.xintegrator.sum)={vdd/2}
-.option method=gear reltol=1e-4
+* trtol 1: the gate netlist stopped at a clock edge with the default of 7
+.option method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
 save v(clk) i(vdd) i(vddd)

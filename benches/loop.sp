@@ -2,9 +2,11 @@ Watcap whole loop, fixed pairs at x = +0.25 then -0.25
 .include references.inc
 .include ../circuits/watcap.spice
 .include sequencer_cosim.spice
-.param c0=4.83p swap=30
-Vtest test 0 0
-Vpol pol 0 0
+.param c0=4.83p swap=20
+Vtest test_source 0 0
+Rtest test_source test 1k
+Vpol pol_source 0 0
+Rpol pol_source pol 1k
 xdut vdd 0 vddd clk rst_n test pol vcm vrefp vrefn e1 e2 pm vout watcap
 
 * fixed pairs, the second switched in during the HOLD of cycle {swap}
@@ -20,15 +22,18 @@ C2pos e2pos pm {c0/(1+0.25)}
 C1neg e1neg pm {c0/(1+0.25)}
 C2neg e2neg pm {c0/(1-0.25)}
 
-.ic v(vout)={vdd/2} v(xdut.xintegrator.sum)={vdd/2}
-.option method=gear reltol=1e-4
+* start 20 mV above the answer of the first pair, so a loop that never updates fails
+.ic v(vout)={vdd/2+0.27} v(xdut.xintegrator.sum)={vdd/2}
+.option method=gear reltol=1e-3 chgtol=1e-13 klu
 .control
 set num_threads=1
+set xtrtol=7
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vout) v(vcm) v(swap)
-tran 50n 1.875m 0 200n
+tran 50n 1.5625m 0 200n
 wrdata loop.dat v(clk) v(vout) v(vcm) v(swap)
+rusage all
 .endc
 .end

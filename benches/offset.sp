@@ -3,17 +3,20 @@ Watcap offset, equal fixed pair, one mismatch sample a run
 .include ../circuits/watcap.spice
 .include sequencer_cosim.spice
 .param c0=4.83p
-Vtest test 0 0
-Vpol pol 0 0
+Vtest test_source 0 0
+Rtest test_source test 1k
+Vpol pol_source 0 0
+Rpol pol_source pol 1k
 xdut vdd 0 vddd clk rst_n test pol vcm vrefp vrefn e1 e2 pm vout watcap
 C1 e1 pm {c0}
 C2 e2 pm {c0}
 
 * start near balance
 .ic v(vout)={vdd/2} v(xdut.xintegrator.sum)={vdd/2}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 chgtol=1e-13 klu
 .control
 set num_threads=1
+set xtrtol=7
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

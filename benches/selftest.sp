@@ -4,8 +4,10 @@ Watcap self-test, sensor at rest
 .include sequencer_cosim.spice
 
 * test mode from the frame boundary at cycle 4, 14 frames
-Vtest test 0 pwl(0 0 109.375u 0 109.38u {vddd})
-Vpol pol 0 {pol*vddd}
+Vtest test_source 0 pwl(0 0 109.375u 0 109.38u {vddd})
+Rtest test_source test 1k
+Vpol pol_source 0 {pol*vddd}
+Rpol pol_source pol 1k
 xdut vdd 0 vddd clk rst_n test pol vcm vrefp vrefn e1 e2 pm vout watcap
 
 Vxin xin 0 0
@@ -14,9 +16,10 @@ nsensor e1 e2 pm acc xin xout sensor_free
 .model sensor_free sensor follow=0
 
 .ic v(vout)={vdd/2} v(xdut.xintegrator.sum)={vdd/2}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 chgtol=1e-13 klu
 .control
 set num_threads=1
+set xtrtol=7
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

@@ -10,8 +10,10 @@ Brefp vrefp_source 0 v=max(v(vdd)/2+1, 0)
 Rrefp vrefp_source vrefp 1k
 Brefn vrefn_source 0 v=max(v(vdd)/2-1, 0)
 Rrefn vrefn_source vrefn 1k
-Vclk clk 0 pulse({vddd} 0 {period/2} 5n 5n {period/2-5n} {period})
-Vrst rst_n 0 pwl(0 0 {ramp+20u} 0 {ramp+20.005u} {vddd})
+Vclk clk_source 0 pulse({vddd} 0 {period/2} 5n 5n {period/2-5n} {period})
+Rclk clk_source clk 1k
+Vrst rst_source 0 pwl(0 0 {ramp+20u} 0 {ramp+20.005u} {vddd})
+Rrst rst_source rst_n 1k
 Cout vout 0 10p
 Cpe1 e1 0 2p
 Cpe2 e2 0 2p
@@ -19,8 +21,10 @@ Cppm pm 0 2p
 
 .include ../circuits/watcap.spice
 .include sequencer_cosim.spice
-Vtest test 0 0
-Vpol pol 0 0
+Vtest test_source 0 0
+Rtest test_source test 1k
+Vpol pol_source 0 0
+Rpol pol_source pol 1k
 xdut vdd 0 vddd clk rst_n test pol vcm vrefp vrefn e1 e2 pm vout watcap
 
 * sensor held at x = 0.25 by a steady 20.8 g
@@ -30,9 +34,10 @@ nsensor e1 e2 pm acc xin xout sensor_free
 .model sensor_free sensor follow=0
 
 .tran 50n {ramp+2.4m} 0 200n uic
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 chgtol=1e-13 klu
 .control
 set num_threads=1
+set xtrtol=7
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
