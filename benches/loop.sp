@@ -24,10 +24,13 @@ C2neg e2neg pm {c0/(1-0.25)}
 
 * start 20 mV above the answer of the first pair, so a loop that never updates fails
 .ic v(vout)={vdd/2+0.27} v(xdut.xintegrator.sum)={vdd/2}
-.option method=gear reltol=1e-3 chgtol=1e-13 klu
+
+* reltol stays tight, because a loose one let the PSP models stop the run. The
+* truncation tolerances are loose instead, to save time points.
+.option method=gear reltol=1e-4 chgtol=1e-11 klu
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=15
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

@@ -34,10 +34,10 @@ nsensor e1 e2 pm acc xin xout sensor_free
 .model sensor_free sensor follow=0
 
 .tran 50n {ramp+2.4m} 0 200n uic
-.option method=gear reltol=1e-3 chgtol=1e-13 klu
+.option method=gear reltol=1e-4 chgtol=1e-11 klu
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=15
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

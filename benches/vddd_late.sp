@@ -1,6 +1,6 @@
 VDDD arriving 1 ms after VDD, control path of the loop
 .include ../circuits/watcap.spice
-.include sequencer_cosim.spice
+.include sequencer_supply.spice
 .include control_loads.inc
 .param period=31.25u late=1m
 
@@ -20,11 +20,12 @@ Rpol pol_source pol 1k
 
 xcontrol vdd 0 vddd clk rst_n test pol ib1 r rb a ab b bb eo eob fp fpb fn fnb m mb mc mcb control
 
-.option method=gear reltol=1e-3 chgtol=1e-13 klu
+* reltol stays tight, because a loose one let the PSP models stop the run. The
+* truncation tolerances are loose instead, to save time points.
+.option method=gear reltol=1e-4 chgtol=1e-11 klu
 .control
 set num_threads=1
-* the d_cosim devices would otherwise drop trtol to 1
-set xtrtol=7
+set xtrtol=15
 save v(vdd) v(vddd) v(r) v(a) v(b) v(eo) v(fp) v(fn) v(m) v(mc)
 save v(xcontrol.holdh) v(xcontrol.holdhb) v(xcontrol.sampleh) v(xcontrol.samplehb)
 save v(xcontrol.forceph) v(xcontrol.forcephb) v(xcontrol.forcenh) v(xcontrol.forcenhb)

@@ -151,7 +151,8 @@ xsweo VDD VSS sample_eb heldb EO EOB phasegen_switch2
 * force and precharge, the two polarities lock each other out
 xswfp VDD VSS forcep_held forcen_heldb FP FPB phasegen_switch2
 xswfn VDD VSS forcen_held forcep_heldb FN FNB phasegen_switch2
-xswm VDD VSS force M MB phasegen_switch
+* s_m is a single nmos, so its complement is the slow node
+xswm VDD VSS force M MB phasegen_delay
 xswmc VDD VSS held forcep_validb forcen_validb MC MCB phasegen_switch3
 
 * wire loads
