@@ -13,7 +13,7 @@ C2 e2 pm {c0}
 
 * start near balance
 .ic v(vout)={vdd/2} v(xdut.xintegrator.sum)={vdd/2}
-.option method=gear reltol=1e-4 chgtol=1e-11 klu
+.option method=gear reltol=1e-4 chgtol=3e-12 klu rshunt=1e13
 .control
 set num_threads=1
 set xtrtol=15

@@ -16,7 +16,7 @@ nsensor e1 e2 pm acc xin xout sensor_free
 .model sensor_free sensor follow=0
 
 .ic v(vout)={vdd/2} v(xdut.xintegrator.sum)={vdd/2}
-.option method=gear reltol=1e-4 chgtol=1e-11 klu
+.option method=gear reltol=1e-4 chgtol=3e-12 klu rshunt=1e13
 .control
 set num_threads=1
 set xtrtol=15

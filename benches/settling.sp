@@ -17,9 +17,9 @@ nsensor e1 e2 pm acc xin xout sensor_follow
 * start 20 mV away from the answer before the step
 .ic v(vout)={vdd/2+0.02} v(xdut.xintegrator.sum)={vdd/2}
 
-* reltol stays tight, because a loose one let the PSP models stop the run. The
-* truncation tolerances are loose instead, to save time points.
-.option method=gear reltol=1e-4 chgtol=1e-11 klu
+* reltol stays tight and every node has a 1e13 ohm shunt, because without either the
+* PSP models stopped some runs. The truncation tolerances are loose, to save time points.
+.option method=gear reltol=1e-4 chgtol=3e-12 klu rshunt=1e13
 .control
 set num_threads=1
 set xtrtol=15

@@ -34,7 +34,7 @@ nsensor e1 e2 pm acc xin xout sensor_free
 .model sensor_free sensor follow=0
 
 .tran 50n {ramp+2.4m} 0 200n uic
-.option method=gear reltol=1e-4 chgtol=1e-11 klu
+.option method=gear reltol=1e-4 chgtol=3e-12 klu rshunt=1e13
 .control
 set num_threads=1
 set xtrtol=15

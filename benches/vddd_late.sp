@@ -20,9 +20,9 @@ Rpol pol_source pol 1k
 
 xcontrol vdd 0 vddd clk rst_n test pol ib1 r rb a ab b bb eo eob fp fpb fn fnb m mb mc mcb control
 
-* reltol stays tight, because a loose one let the PSP models stop the run. The
-* truncation tolerances are loose instead, to save time points.
-.option method=gear reltol=1e-4 chgtol=1e-11 klu
+* reltol stays tight and every node has a 1e13 ohm shunt, because without either the
+* PSP models stopped some runs. The truncation tolerances are loose, to save time points.
+.option method=gear reltol=1e-4 chgtol=3e-12 klu rshunt=1e13
 .control
 set num_threads=1
 set xtrtol=15
