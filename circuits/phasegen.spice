@@ -134,7 +134,7 @@ xheldni VDD VSS forcen_heldb forcen_held phasegen_inv
 xheld VDD VSS forcep_heldb forcen_heldb held phasegen_nand2
 xheldb VDD VSS held heldb phasegen_inv
 
-* Sample side: s_r opens, 230 ns later s4a, then the electrodes leave vout, then s4b
+* Sample side: s_r opens, about 270 ns later s4a, then the electrodes leave vout, then s4b
 * and the references close. EO takes the slow node of the last stage, so the
 * electrodes leave early in its ramp, ahead of s4b.
 xsample VDD VSS sample_gob sample_go phasegen_inv

@@ -5,7 +5,7 @@
 * pulls x low while vddd is present.
 XMR1 x VDDD r1 VSS sg13_hv_nmos w=0.3u l=10u
 XMR2 r1 VDDD VSS VSS sg13_hv_nmos w=0.3u l=10u
-* one sixth of the 0.12 uA bias unit
+* narrow copy of the amplifiers' 2u x 4u bias diode, about 29 nA at tt
 XMB x IB VDD VDD sg13_hv_pmos w=0.3u l=4u
 
 * hysteresis: XMR2 is shorted while vddd is present, so a falling vddd trips lower
