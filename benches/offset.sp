@@ -3,17 +3,20 @@ Watcap offset, equal fixed pair, one mismatch sample a run
 .include ../circuits/watcap.spice
 .include sequencer_cosim.spice
 .param c0=4.83p
-Vtest test 0 0
-Vpol pol 0 0
+Vtest test_source 0 0
+Rtest test_source test 1k
+Vpol pol_source 0 0
+Rpol pol_source pol 1k
 xdut vdd 0 vddd clk rst_n test pol vcm vrefp vrefn e1 e2 pm vout watcap
 C1 e1 pm {c0}
 C2 e2 pm {c0}
 
 * start 20 mV above balance, so that a loop that never updates reads 20 mV
 .ic v(vout)={vdd/2+0.02} v(xdut.xintegrator.sum)={vdd/2}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=3e-12 klu rshunt=1e13
 .control
 set num_threads=1
+set xtrtol=15
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
