@@ -90,3 +90,38 @@ lvs: build/layout/sampler.gds build/layout/sampler.cdl
 # regenerates the committed picture of the layout
 layout-png: build/layout/sampler.gds
 	$(PYTHON_EXE) layout/png.py build/layout/sampler.gds doc/sampler_layout.png
+
+# Runs outside CI. The crossings of the plan, each block's shortest bench and the
+# whole loop at each, and the mismatch run with 100 samples; each writes its page in doc/.
+JOBS ?= $(shell nproc)
+CROSSINGS = signoff/crossings/crossings.toml
+CROSS_CORNERS = slow_hot,fast_hot_low,slow_bcs,fast_wcs,slow_cold_high
+CROSS_OUT = build/crossings
+NO_KICK = build/no_kick
+
+.PHONY: crossings mc
+
+crossings: all
+	rm -rf $(CROSS_OUT) $(NO_KICK)
+	signoff sim $(CROSSINGS) levelshift vdddet vddd_loss vddd_late bias_start current ota1_loop ota2_loop \
+	  sr_injection loop --corner $(CROSS_CORNERS) -j $(JOBS) --out $(CROSS_OUT)/blocks > $(CROSS_OUT).blocks.log 2>&1 || true
+	signoff sim $(CROSSINGS) settling --corner slow_hot --at cscale=0.8 -j $(JOBS) \
+	  --out $(CROSS_OUT)/settling_slow > $(CROSS_OUT).settling_slow.log 2>&1 || true
+	signoff sim $(CROSSINGS) settling --corner tt,slow_hot,fast_hot_low --at cscale=1 --at xfrom=-0.25 -j $(JOBS) \
+	  --out $(CROSS_OUT)/step > $(CROSS_OUT).step.log 2>&1 || true
+	mkdir -p $(NO_KICK) && git archive HEAD | tar -x -C $(NO_KICK)
+	patch -d $(NO_KICK) -p1 < tests/faults/no_kick.patch
+	cd $(NO_KICK) && $(MAKE) sensor && signoff sim $(CONFIG) bias_start --corner tt,slow_cold,fast_hot -j $(JOBS) \
+	  --out ../crossings/no_kick > ../crossings.no_kick.log 2>&1 || true
+	$(PYTHON) tools/runs_table.py --command "make crossings" --title "Crossing runs" \
+	  --intro "Runs outside CI at the crossings of the plan. Corners: slow_hot (ss, 3.0 V, 70 C, wcs passives), fast_hot_low (ff, 3.0 V, 70 C, bcs), slow_bcs (ss, 3.0 V, 0 C, bcs), fast_wcs (ff, 3.6 V, 70 C, wcs, VDDD 1.32 V) and slow_cold_high (ss, 3.6 V, 0 C, wcs); VDDD is 1.08 V unless stated. The sampler is the extracted layout wherever a bench uses it." \
+	  "Block benches and the whole loop at each crossing=$(CROSS_OUT)/blocks" \
+	  "Settling at slow and hot with a -20% sensor=$(CROSS_OUT)/settling_slow" \
+	  "Step of x from -0.25 to +0.25=$(CROSS_OUT)/step=The settling bench with xfrom = -0.25: the loop starts 20 mV from -0.25 Vo and the step of 0.5 Vo clips OTA1 and recovers (DR7)." \
+	  "Bias without its kick, a planted copy=$(CROSS_OUT)/no_kick=tests/faults/no_kick.patch ties the kick's gate to VSS in a copy; every row of this table must read not measured, because the reference never starts." \
+	  > doc/crossings.rst
+
+mc: all
+	rm -rf build/mc
+	signoff sim $(CONFIG) offset --corner tt --samples 100 -j $(JOBS) --out build/mc > build/mc.log 2>&1 || true
+	$(PYTHON) tools/mc_summary.py build/mc --rst doc/mismatch.rst

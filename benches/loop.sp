@@ -25,9 +25,9 @@ C2neg e2neg pm {c0/(1-0.25)}
 * start 20 mV above the answer of the first pair, so a loop that never updates fails
 .ic v(vout)={vdd/2+0.27} v(xdut.xintegrator.sum)={vdd/2}
 
-* reltol stays tight and every node has a 1e13 ohm shunt, because without either the
-* PSP models stopped some runs. The truncation tolerances are loose, to save time points.
-.option method=gear reltol=1e-4 chgtol=3e-12 klu rshunt=1e13
+* reltol 1e-4 and ngspice's default chgtol keep the PSP models clear of the step
+* collapse at the clock edges (doc/failures/timestep_collapse.rst); trtol is loose.
+.option method=gear reltol=1e-4 klu rshunt=1e13
 .control
 set num_threads=1
 set xtrtol=15

@@ -13,7 +13,9 @@ C2 e2 pm {c0}
 
 * start 20 mV above balance, so that a loop that never updates reads 20 mV
 .ic v(vout)={vdd/2+0.02} v(xdut.xintegrator.sum)={vdd/2}
-.option method=gear reltol=1e-4 chgtol=3e-12 klu rshunt=1e13
+* reltol 1e-4 and ngspice's default chgtol keep the PSP models clear of the step
+* collapse at the clock edges (doc/failures/timestep_collapse.rst); trtol is loose.
+.option method=gear reltol=1e-4 klu rshunt=1e13
 .control
 set num_threads=1
 set xtrtol=15

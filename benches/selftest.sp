@@ -16,7 +16,9 @@ nsensor e1 e2 pm acc xin xout sensor_free
 .model sensor_free sensor follow=0
 
 .ic v(vout)={vdd/2} v(xdut.xintegrator.sum)={vdd/2}
-.option method=gear reltol=1e-4 chgtol=3e-12 klu rshunt=1e13
+* reltol 1e-4 and ngspice's default chgtol keep the PSP models clear of the step
+* collapse at the clock edges (doc/failures/timestep_collapse.rst); trtol is loose.
+.option method=gear reltol=1e-4 klu rshunt=1e13
 .control
 set num_threads=1
 set xtrtol=15

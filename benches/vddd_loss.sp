@@ -20,9 +20,9 @@ Rpol pol_source pol 1k
 
 xcontrol vdd 0 vddd clk rst_n test pol ib1 r rb a ab b bb eo eob fp fpb fn fnb m mb mc mcb control
 
-* reltol stays tight and every node has a 1e13 ohm shunt, because without either the
-* PSP models stopped some runs. The truncation tolerances are loose, to save time points.
-.option method=gear reltol=1e-4 chgtol=3e-12 klu rshunt=1e13
+* reltol 1e-4 and ngspice's default chgtol keep the PSP models clear of the step
+* collapse at the clock edges (doc/failures/timestep_collapse.rst); trtol is loose.
+.option method=gear reltol=1e-4 klu rshunt=1e13
 .control
 set num_threads=1
 set xtrtol=15

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was worked through by reviewers who had only the requirements and the plan, and each fault that they could show with a concrete case is listed below with its fix. Findings DR1 to DR15 come from the first review and R1 to R3 from a second one. A test or run marked *not built* does not exist yet and stands in ``signoff/pending``.
+The plan was worked through by reviewers who had only the requirements and the plan, and each fault that they could show with a concrete case is listed below with its fix. Findings DR1 to DR15 come from the first review, R1 to R3 from a second one, and R4 to R18 from the review of the first whole circuit and of the changed plan (R17 belongs to the noise bench and R19 to the datasheet, both not built yet). A test or run marked *not built* does not exist yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,73 @@ The plan was worked through by reviewers who had only the requirements and the p
      - minor
      - The product documents specify reading VOUT 0.5 us before the end of HOLD, as every row does.
      - ``loop`` bench prints ``gain_mid_hold`` beside ``gain``
+   * - R4
+     - A start-up record with Vm frozen at +600 mV and the reference node flat at 1 uV passed both start-up rows, and the bench started with Vm near 0 instead of VOUT at VSS.
+     - serious
+     - The settled Vm is compared with x*Vo of the sensor's own position (within 5 mV) and the reference with a copy of the bias on a steady supply (within 10%). The bench holds VREFP and VREFN at VSS for twelve cycles after reset, so the loop first drives VOUT to VSS (``doc/failures/startup_from_vss.rst``).
+     - ``tests/test_measure.py``: frozen record, dead reference, a loop that starts at its answer, a record that never settles, each refused; ``startup`` rows
+   * - R5
+     - The offset bench started at its own answer, so a VOUT frozen 1.5 mV above VCM, or a run whose sequencer never started, passed.
+     - serious
+     - Offset runs start 20 mV above balance and the offset is the limit of a geometric fit to the held values; every whole-loop measurement refuses a record in which Vm does not travel or does not converge at the loop's rate. A missing ``.vvp`` stops the run.
+     - ``tests/test_measure.py``: frozen output, a run without SAMPLE updates, a start at the answer, a wrong loop coefficient; ``offset`` row
+   * - R6
+     - With VDDD lost and VDD present the level shifters kept their last request for more than 20 ms, so a FORCE_P held E1 on VDD and PM on VSS.
+     - serious
+     - A VDDD detector in the VDD domain (``circuits/vdddet.spice``) clears every shifter and holds the sequencer's reset while VDDD is low.
+     - ``vddd_loss_*`` rows (VDDD lost for 100 us during FORCE_P) and ``vddd_late_*`` rows (VDDD 1 ms after VDD), every corner
+   * - R7
+     - OTA1's input devices were 12 um wide and the phase generator's delay devices 20 and 40 um long, outside the fitted range of the sg13_hv models.
+     - serious
+     - OTA1's pair is four 6 um units a side; the delays are stacks of 10 um devices.
+     - ``tests/test_circuits.py``: every MOS in ``circuits/*.spice`` within W 0.3 to 10 um and L 0.45 (NMOS) or 0.40 (PMOS) to 10 um
+   * - R8
+     - CLK, RST_N, TEST and POL came from ideal sources.
+     - minor
+     - Every bench drives them through 1 kOhm with 5 ns edges.
+     - every whole-loop and supply bench
+   * - R9
+     - Precharge and FORCE entry moved PM at up to 81 mV/ns, so E1 reached VDD + 0.33 V and E2 VSS - 0.13 V once a test frame.
+     - minor
+     - Force switches of 290 and 200 ohm, and S_M and S_MC sized to slow the PM edges (``doc/failures/electrode_overshoot.rst``).
+     - ``selftest_electrodes`` row, at most 0.2 V in both polarities
+   * - R10
+     - The prediction put Vo - Vm and -Vo - Vm across the gaps in SAMPLE, where they see +Vo and -Vo, and the shift read after 14 frames carried (1 - a)^14 of the step.
+     - minor
+     - The gaps see +Vo and -Vo in SAMPLE. The bench runs seven frames and the shift is the limit of the loop's convergence over frames 3 to 6; the row's description states it.
+     - ``tests/test_measure.py`` prediction cases; ``selftest`` row
+   * - R11
+     - Sizing comments that did not close, C4 redrawn in the stability benches, no wire load on the NOR gates' series nodes, the loop-gain probe copied in two decks, and DR6 without effect.
+     - minor
+     - Comments recomputed from an operating point; the stability benches instance the blocks and share ``benches/loop_gain.inc``; the NOR gates are gone and every series node of a nand stack has a wire load. DR6: S_R's residue at the output is 32.6 uV at tt, 2.1 uV at slow_cold and 75.6 uV at fast_hot (``sr_injection`` bench, extracted sampler, ``signoff sim`` runs of 2026-12-21), so the late S4a stays and is recorded as having no measurable effect.
+     - ``tests/test_circuits.py`` (copies equal to the blocks), ``ota1_stability`` and ``ota2_stability`` rows, ``sr_injection`` bench
+   * - R12
+     - The sign-off cost about 450 CPU-minutes, the loop bench ran past signoff's 30-minute limit, and looser settings stopped with "timestep too small" at the SAMPLE edge.
+     - serious
+     - NOR gates with stacked PMOS replaced by inverters and nand gates (``doc/failures/timestep_collapse.rst``), whole-loop runs started 20 mV from the answer and shortened, the self-test read by extrapolation over seven frames, and the settings of that note. The measured figures and what is still open are in the README's benchmark and ``signoff/pending``.
+     - CPU and wall time printed by ``.ci/run``; README benchmark
+   * - R13
+     - After a loss of VDDD the sequencer resumed in an arbitrary state, for example 14 half periods of FORCE_P before its first SAMPLE.
+     - serious
+     - The detector's output holds the sequencer's reset, released on a falling CLK edge, and the d_cosim model takes its reset from that net; the first cycle after reset is a normal one (``doc/failures/reset_test_frame.rst``).
+     - ``vddd_loss_return`` and ``vddd_loss_after`` rows; the sequencer testbench is *not built*
+   * - R14
+     - The detector's trip point sat below the lowest VDDD at which a shifter still clears, leaving a band of about 0.54 to 0.7 V in which FORCE_P held.
+     - serious
+     - The detector trips on a weakened replica of the shifter's pull-down, above that level at the same corner.
+     - ``vddd_detector_unsafe``, ``vddd_detector_margin`` and ``vddd_detector_record`` rows (VDDD stepped from 0.55 to 0.80 V, VDD 3.6 V)
+   * - R15
+     - A shifter with OUT and OUTB both at 0 still passed FORCE_P to the decode.
+     - serious
+     - The detector clears each shifter's latch, giving OUT 0 and OUTB 1.
+     - ``vddd_loss_states`` row, which reads both outputs of each shifter
+   * - R16
+     - The CPU budget did not close on its own numbers (about 5.4 s a cycle).
+     - serious
+     - Folded into R12.
+     - as R12
+   * - R18
+     - With the kick device's gate tied to VDD the reference still started from the supply ramp, so no bench showed the start-up circuit working.
+     - serious
+     - A start-up circuit with no core-off DC solution (``doc/failures/bias_startup.rst``), and a bias bench that starts from the core-off state and dips VDD to 0.4 V for 10 us. The same deck with the kick's gate on VSS is a recorded run outside CI (``make crossings``, ``doc/crossings.rst``).
+     - ``bias_start`` and ``bias_restart`` rows, every corner

@@ -26,7 +26,8 @@ STARTUP_REFERENCE_BAND = 0.10
 STARTUP_MIN_VM = 0.05
 OFFSET_FIT_FIRST = 2
 OFFSET_MIN_DISTANCE = 5e-3
-LOOP_MIN_TRAVEL = 0.1
+# the loop bench starts 20 mV from its first answer, so half of that must be travelled
+LOOP_MIN_TRAVEL = 0.01
 BIAS_BAND = 0.10
 BIAS_MIN_REFERENCE = 0.02
 BIAS_OFF_FRACTION = 0.01
