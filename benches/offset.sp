@@ -14,11 +14,11 @@ C2 e2 pm {c0}
 * start 20 mV above balance, so that a loop that never updates reads 20 mV
 .ic v(vout)={vdd/2+0.02} v(xdut.xintegrator.sum)={vdd/2}
 * reltol 1e-4 and ngspice's default chgtol keep the PSP models clear of the step
-* collapse at the clock edges (doc/failures/timestep_collapse.rst); trtol is loose.
+* collapse at the clock edges (doc/failures/timestep_collapse.rst), with trtol 5.
 .option method=gear reltol=1e-4 klu rshunt=1e13
 .control
 set num_threads=1
-set xtrtol=15
+set xtrtol=5
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

@@ -19,11 +19,11 @@ nsensor e1 e2 pm acc xin xout sensor_follow
 .ic v(vout)={vdd/2+xfrom+0.02} v(xdut.xintegrator.sum)={vdd/2}
 
 * reltol 1e-4 and ngspice's default chgtol keep the PSP models clear of the step
-* collapse at the clock edges (doc/failures/timestep_collapse.rst); trtol is loose.
+* collapse at the clock edges (doc/failures/timestep_collapse.rst), with trtol 5.
 .option method=gear reltol=1e-4 klu rshunt=1e13
 .control
 set num_threads=1
-set xtrtol=15
+set xtrtol=5
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

@@ -46,11 +46,11 @@ XRB2 rib2 rib2 steady steady sg13_hv_pmos w=2u l=4u
 .ic v(vout)=0
 .tran 50n {ramp+2.2m} 0 200n
 * reltol 1e-4 and ngspice's default chgtol keep the PSP models clear of the step
-* collapse at the clock edges (doc/failures/timestep_collapse.rst); trtol is loose.
+* collapse at the clock edges (doc/failures/timestep_collapse.rst), with trtol 5.
 .option method=gear reltol=1e-4 klu rshunt=1e13
 .control
 set num_threads=1
-set xtrtol=15
+set xtrtol=5
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

@@ -21,11 +21,11 @@ Rpol pol_source pol 1k
 xcontrol vdd 0 vddd clk rst_n test pol ib1 r rb a ab b bb eo eob fp fpb fn fnb m mb mc mcb control
 
 * reltol 1e-4 and ngspice's default chgtol keep the PSP models clear of the step
-* collapse at the clock edges (doc/failures/timestep_collapse.rst); trtol is loose.
+* collapse at the clock edges (doc/failures/timestep_collapse.rst), with trtol 5.
 .option method=gear reltol=1e-4 klu rshunt=1e13
 .control
 set num_threads=1
-set xtrtol=15
+set xtrtol=5
 save v(vdd) v(vddd) v(r) v(a) v(b) v(eo) v(fp) v(fn) v(m) v(mc)
 save v(xcontrol.holdh) v(xcontrol.holdhb) v(xcontrol.sampleh) v(xcontrol.samplehb)
 save v(xcontrol.forceph) v(xcontrol.forcephb) v(xcontrol.forcenh) v(xcontrol.forcenhb)

@@ -110,7 +110,7 @@ The plan was worked through by reviewers who had only the requirements and the p
    * - R5
      - The offset bench started at its own answer, so a VOUT frozen 1.5 mV above VCM, or a run whose sequencer never started, passed.
      - serious
-     - Offset runs start 20 mV above balance and the offset is the limit of a geometric fit to the held values; every whole-loop measurement refuses a record in which Vm does not travel or does not converge at the loop's rate. A missing ``.vvp`` stops the run.
+     - Offset runs start 20 mV above balance and the offset is the limit of a geometric fit to the held values; every whole-loop measurement refuses a record in which Vm does not travel or does not converge at the loop's rate, which is what a run whose sequencer never started (no ``.vvp``) gives.
      - ``tests/test_measure.py``: frozen output, a run without SAMPLE updates, a start at the answer, a wrong loop coefficient; ``offset`` row
    * - R6
      - With VDDD lost and VDD present the level shifters kept their last request for more than 20 ms, so a FORCE_P held E1 on VDD and PM on VSS.

@@ -7,4 +7,4 @@ Cause: the precharge lifts PM from VSS to VCM at up to about 70 mV/ns and FORCE 
 
 Fix: the force switches are PMOS 20 um in four fingers (290 ohm) and NMOS 8 um in two fingers (200 ohm). With the same one-frame deck the excursion was 0.107 V at tt with PMOS 10 um and NMOS 4 um, and 0.056 V in either polarity at fast_hot with the final sizes. The full self-test runs at tt gave 0.058 V in both polarities, and the ``selftest_electrodes`` row holds the excursion to 0.2 V at every corner in both polarities.
 
-The edge rate of PM is set mostly by the 1 kohm source of the bench's VCM, so a host with a stiffer VCM would lift PM faster. The sampling stage's own switches can bound it instead. In the one-frame deck at tt with the first force switches, S_M of 0.3/1 um and S_MC of 0.6/0.5 um (NMOS) and 2/0.5 um (PMOS) cut both PM edges from 67 and 81 mV/ns to 25 mV/ns, the excursion from 0.328 V to 0.160 V and the VCM sag of the precharge from 0.45 V to 0.17 V, and PM still came within 0.06 mV of VCM in the 1 us precharge.
+The edge rate of PM is set mostly by the 1 kohm source of the bench's VCM, so a host with a stiffer VCM would lift PM faster. The sampling stage's own switches can bound it instead. In the one-frame deck at tt with the first force switches, S_M of 0.3/1 um and S_MC of 0.6/0.5 um (NMOS) and 2/0.5 um (PMOS) cut both PM edges from 67 and 81 mV/ns to 25 mV/ns, the excursion from 0.328 V to 0.160 V and the VCM sag of the precharge from 0.45 V to 0.17 V, and PM still came within 0.06 mV of VCM in the 1 us precharge. These switch sizes are now those of the schematic and the drawn sampler, together with the stronger force switches, and the ``selftest_electrodes`` row of each sign-off run prints the excursion with both.
