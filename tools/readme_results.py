@@ -50,7 +50,7 @@ def values_of(path):
 
 
 def cell(values, corner):
-    found = [(where, value) for where, value in values.items() if where.split("/")[0] == corner]
+    found = [(where, value) for where, value in values.items() if where.replace("/", " ").split()[0] == corner]
     if not found:
         return ""
     if len(found) == 1:
@@ -64,20 +64,31 @@ def cell(values, corner):
     return f"{min(numbers):.6g} to {max(numbers):.6g}"
 
 
-def table(report, values, rows, stamp):
+def netlist_of(run, figure):
+    """Which netlist the row's bench simulated: signoff writes the cells of each run into cells.spice."""
+    bench = figure.split(".")[0]
+    cells = list((run / "spec" / bench).glob("*/cells.spice")) if bench else []
+    if not cells:
+        return "none"
+    if any("extracted by" in path.read_text() for path in cells):
+        return "extracted sampler, other blocks schematic"
+    return "schematic"
+
+
+def table(run, report, values, rows, stamp):
     spec = report["checks"]["spec"]
     lines = [BEGIN, "",
              f"From `signoff run signoff/watcap.toml`, {stamp}; verdict {report['verdict']}. "
              "Each figure is the run's own: the worst value and its corner, and the value at each corner "
              "(a range where a row is swept over a parameter or over mismatch samples). "
-             "The netlist column says whether the sampler was the extracted layout or the schematic.", "",
+             "The netlist column says whether the row's bench simulated the sampler as extracted from its layout (the other blocks are schematics).", "",
              "| Row | Limit | Worst (sign-off) | tt | slow_cold | fast_hot | Netlist | Status |",
              "|---|---|---|---|---|---|---|---|"]
     for item in spec["items"]:
         name = item["name"]
         row = rows.get(name, {})
         found = values.get(name, {})
-        netlists = sorted({netlist for _, _, netlist in found.values()}) or ["none"]
+        netlists = [netlist_of(run, row.get("figure", ""))]
         text = item.get("text", "")
         worst = text.split(" (")[0] if item["status"] == "pass" else text.split("; see ")[0]
         worst = worst.replace("|", "\\|")
@@ -104,7 +115,7 @@ def main(argv=None):
     values = values_of(run / "spec" / "values.csv")
     rows = rows_of(args.config)
     date = datetime.date.fromtimestamp((run / "report.json").stat().st_mtime).isoformat()
-    block = table(report, values, rows, f"{args.label} (report written {date})")
+    block = table(run, report, values, rows, f"{args.label} (report written {date})")
 
     readme = Path(args.readme).read_text().splitlines()
     if BEGIN not in readme or END not in readme:
