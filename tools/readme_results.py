@@ -75,6 +75,31 @@ def netlist_of(run, figure):
     return "schematic"
 
 
+def pending_rows(path="signoff/pending"):
+    """Row names that signoff/pending keeps open as NAME:spec:ROW."""
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        key = line.split()[0] if line.split() else ""
+        if key.count(":") == 2 and key.split(":")[1] == "spec":
+            names.add(key.split(":")[2])
+    return names
+
+
+def other_runs(folders, skip=()):
+    """A line for each configuration's run: its verdict and what each check judged."""
+    lines = []
+    for folder in folders:
+        report = json.loads((Path(folder) / "report.json").read_text())
+        parts = []
+        for name, check in report["checks"].items():
+            if name in skip:
+                continue
+            for item in check.get("items", []):
+                parts.append(f"{name} {item['name']}: {item['status']}, {item.get('text', '')}")
+        lines.append(f"- `signoff/{report['name']}.toml`: SIGNOFF {report['verdict']}. " + "; ".join(parts) + ".")
+    return lines
+
+
 def table(run, report, values, rows, stamp):
     spec = report["checks"]["spec"]
     lines = [BEGIN, "",
@@ -84,6 +109,7 @@ def table(run, report, values, rows, stamp):
              "The netlist column says whether the row's bench simulated the sampler as extracted from its layout (the other blocks are schematics).", "",
              "| Row | Limit | Worst (sign-off) | tt | slow_cold | fast_hot | Netlist | Status |",
              "|---|---|---|---|---|---|---|---|"]
+    still_open = pending_rows()
     for item in spec["items"]:
         name = item["name"]
         row = rows.get(name, {})
@@ -95,7 +121,7 @@ def table(run, report, values, rows, stamp):
         about = row.get("about", "").replace("|", "\\|")
         lines.append(f"| `{name}`: {about} | {limit_text(row)} | {worst} | {cell(found, 'tt')} | "
                      f"{cell(found, 'slow_cold')} | {cell(found, 'fast_hot')} | {', '.join(netlists)} | "
-                     f"{item['status']} |")
+                     f"{item['status'] + (', pending' if name in still_open and item['status'] != 'pass' else '')} |")
     lines += ["", END]
     return lines
 
@@ -105,6 +131,7 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/watcap", help="the sign-off run's folder")
     parser.add_argument("--config", default="signoff/watcap.toml")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--also", nargs="*", default=[], help="run folders of further configurations")
     parser.add_argument("--label", required=True, help="which run this was, for example 'CI run of 2026-12-21 at commit abc1234'")
     args = parser.parse_args(argv)
 
@@ -116,6 +143,9 @@ def main(argv=None):
     rows = rows_of(args.config)
     date = datetime.date.fromtimestamp((run / "report.json").stat().st_mtime).isoformat()
     block = table(run, report, values, rows, f"{args.label} (report written {date})")
+    if args.also:
+        block = block[:-2] + ["", "The same CI run judged, besides the rows above:", ""] + \
+            other_runs([run], skip=("spec",)) + other_runs(args.also) + ["", END]
 
     readme = Path(args.readme).read_text().splitlines()
     if BEGIN not in readme or END not in readme:
