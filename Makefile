@@ -117,7 +117,7 @@ crossings: all
 	  --intro "Runs outside CI at the crossings of the plan. Corners: slow_hot (ss, 3.0 V, 70 C, wcs passives), fast_hot_low (ff, 3.0 V, 70 C, bcs), slow_bcs (ss, 3.0 V, 0 C, bcs), fast_wcs (ff, 3.6 V, 70 C, wcs, VDDD 1.32 V) and slow_cold_high (ss, 3.6 V, 0 C, wcs); VDDD is 1.08 V unless stated. The sampler is the extracted layout wherever a bench uses it." \
 	  "Block benches and the whole loop at each crossing=$(CROSS_OUT)/blocks" \
 	  "Settling at slow and hot with a -20% sensor=$(CROSS_OUT)/settling_slow" \
-	  "Step of x from -0.25 to +0.25=$(CROSS_OUT)/step=The settling bench with xfrom = -0.25: the loop starts 20 mV from -0.25 Vo and the step of 0.5 Vo clips OTA1 and recovers (DR7)." \
+	  "Step of x from -0.25 to +0.25=$(CROSS_OUT)/step=The settling bench with xfrom = -0.25: the loop starts 20 mV above -0.25 Vo and x steps to +0.25 two cycles later, before Vm has settled, so the held value before the step is about -230 mV and the step about 0.48 Vo (DR7)." \
 	  "Bias without its kick, a planted copy=$(CROSS_OUT)/no_kick=tests/faults/no_kick.patch ties the kick's gate to VSS in a copy; every row of this table must read not measured, because the reference never starts." \
 	  > doc/crossings.rst
 

@@ -36,7 +36,7 @@ The plan was worked through by reviewers who had only the requirements and the p
      - At slow with a -20% sensor 22 of the 24 allowed updates are needed, so one lost update or an early final value fails the row.
      - serious
      - The step is applied in the HOLD before a SAMPLE and the final value is the mean of cycles 45 to 50.
-     - ``settling`` row at 0.8, 1.0 and 1.2 of nominal; the slow, -20% crossing outside CI is *not built*
+     - ``settling`` row at 0.8, 1.0 and 1.2 of nominal; slow and hot with a -20% sensor in ``doc/crossings.rst`` (23 cycles)
    * - DR6
      - S_R and S4a opened together, so C4 could not store the charge injected by S_R.
      - minor
@@ -46,12 +46,12 @@ The plan was worked through by reviewers who had only the requirements and the p
      - A step of x from -0.25 to +0.25 needs 1.37 V of OTA1 swing at worst, more than it has at 3.0 V.
      - minor
      - The budget states that this step clips and recovers.
-     - ``loop`` bench (its +0.25 to -0.25 swap clips and recovers), ``startup`` bench from VOUT at VSS
+     - ``loop`` bench (the +0.25 to -0.25 swap), ``startup`` bench from VOUT at VSS, and the step from -0.25 to +0.25 in ``doc/crossings.rst`` (15 to 18 cycles to 1%)
    * - DR8
      - VDDD arriving after VDD could leave a level shifter reading a FORCE request.
      - minor
      - Each level shifter reads 0 while VDDD is absent, and invalid requests give HOLD.
-     - ``levelshift`` bench prints ``ls_off_high``; the run with VDDD 1 ms late is *not built*
+     - ``levelshift_off`` row; ``vddd_late_*`` rows at every corner and in ``doc/crossings.rst``
    * - DR9
      - POL applied after the non-overlap logic could tie an electrode to VDD and VSS at once.
      - minor

@@ -54,6 +54,6 @@ Switching the PMOS impact ionisation off in a copy of the model cards, in any on
 
 The truncation test on small charges makes the difference: it allows an error of about ``trtol`` times the larger of ``chgtol`` and ``reltol`` times the charge, so at 3e-12 C it ignores every node of the level shifters and the phase generator, whose swing carries about 0.2 pC, and the step grows through a latch that is about to flip. A tighter ``chgtol`` or a tighter ``trtol`` each brought the stops down, at the same cost. With the default ``chgtol`` and ``trtol`` 15 the loop bench still stopped once in the first crossing runs (slow_bcs, ss at 3.0 V and 0 C with bcs passives, 22 ns after the falling CLK edge at 796.9 us, while the shifters flipped with steps of 1.2 to 1.5 ns), and completed at slow_hot, fast_hot_low and fast_wcs. With ``trtol`` 5 six runs of the 24-cycle deck at tt completed (about 104,600 iterations each, a quarter more than at ``trtol`` 15).
 
-The whole-loop and supply decks therefore run gear integration with ``reltol=1e-4``, ngspice's default ``chgtol``, ``trtol`` 5 (``set xtrtol=5``, since d_cosim otherwise forces 1), ``rshunt=1e13`` and KLU. Runs without a stop show that the rate is lower, not that it is zero; the crossing runs and every sign-off run since are further samples, and a stop there is a failed run, not a pass.
+The whole-loop and supply decks therefore run gear integration with ``reltol=1e-4``, ngspice's default ``chgtol``, ``trtol`` 5 (``set xtrtol=5``, since d_cosim otherwise forces 1), ``rshunt=1e13`` and KLU. Runs without a stop show that the rate is lower, not that it is zero. Since then, on 2026-12-21, every whole-loop run at these settings completed: the 44 of the CI run (loop, offset, settling, self-test and start-up at three corners), the 100 offset runs of ``make mc`` and nine crossing runs of the loop and settling benches. A stop in any later run is a failed run, not a pass. The supply-current bench keeps its own settings (``trtol`` 1 with the synthesised sequencer) and stopped at node ``clk`` at the three slow crossings (``doc/crossings.rst``).
 
 The cost is about two and a half times the Newton iterations of the settings chosen on the schematics, and about 0.7 times those of ngspice's defaults with d_cosim (``trtol`` 1). On the 50-cycle loop bench at tt with the drawn sampler (2026-12-21): ``trtol`` 15 with the default ``chgtol`` took 508 s of CPU on an otherwise idle machine (178,723 iterations, 37,952 accepted points), 540 s without KLU, and 474 s on the schematics; ngspice's defaults took 321,137 iterations and 78,892 points (1,031 s of CPU on a shared machine) and gave a held Vm 5 uV from the ``trtol`` 15 run. The settings first chosen on the schematics took 211 s on the schematic deck (shared machine), but stop as above. Three quarters of the accepted points lie within 1 us after a clock edge, and device evaluation is 83% of the time. The README's simulation time gives the figure of the chosen settings.
