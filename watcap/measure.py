@@ -26,8 +26,9 @@ STARTUP_REFERENCE_BAND = 0.10
 STARTUP_MIN_VM = 0.05
 OFFSET_FIT_FIRST = 2
 OFFSET_MIN_DISTANCE = 5e-3
-# the loop bench starts 20 mV from its first answer, so half of that must be travelled
-LOOP_MIN_TRAVEL = 0.01
+# The loop bench starts 20 mV from the answer of its first pair, so half of that must be
+# travelled there; after the swap it travels 0.5 Vo, so 100 mV must be.
+LOOP_MIN_TRAVEL = {"pos": 0.01, "neg": 0.1}
 BIAS_BAND = 0.10
 BIAS_MIN_REFERENCE = 0.02
 BIAS_OFF_FRACTION = 0.01
@@ -266,7 +267,7 @@ def loop_figures(positive, negative, vo=VO):
         vm = vm_of(wave)
         values = held_values(wave["time"], wave["v(clk)"], vm)[1]
         held[label] = values[-1]
-        require_travel(values, held[label], LOOP_MIN_TRAVEL, f"x = {sign}0.25")
+        require_travel(values, held[label], LOOP_MIN_TRAVEL[label], f"x = {sign}0.25")
         mid[label] = mid_hold_values(wave["time"], wave["v(clk)"], vm)[1][-1]
         figures[f"vm_{label}_mv"] = 1e3 * held[label]
         figures[f"mean_{label}_mv"] = 1e3 * last_cycle_mean(wave["time"], wave["v(clk)"], vm)
