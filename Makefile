@@ -125,3 +125,13 @@ mc: all
 	rm -rf build/mc
 	signoff sim $(CONFIG) offset --corner tt --samples 100 -j $(JOBS) --out build/mc > build/mc.log 2>&1 || true
 	$(PYTHON) tools/mc_summary.py build/mc --rst doc/mismatch.rst
+
+# Regenerates the datasheet's tables and plots from a sign-off run and the model's
+# records; needs matplotlib besides the packages of CI.
+RUN ?= build/signoff/watcap
+RUN_LABEL ?= the sign-off run in $(RUN)
+
+.PHONY: datasheet
+
+datasheet:
+	$(PYTHON) tools/datasheet.py --run $(RUN) --model build/model --label "$(RUN_LABEL)"
