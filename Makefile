@@ -125,3 +125,15 @@ mc: all
 	rm -rf build/mc
 	signoff sim $(CONFIG) offset --corner tt --samples 100 -j $(JOBS) --out build/mc > build/mc.log 2>&1 || true
 	$(PYTHON) tools/mc_summary.py build/mc --rst doc/mismatch.rst
+
+# sequencer testbench, reset test and stock OpenROAD flow, as the sign-off runs them
+.PHONY: sequencer-tb sequencer-reset sequencer-flow
+
+sequencer-tb:
+	sh tools/icarus_bench.sh failures sequencer_tb rtl/sequencer_tb.sv rtl/sequencer.sv rtl/loop_model.sv
+
+sequencer-reset:
+	sh tools/icarus_bench.sh unknown_outputs sequencer_reset_tb rtl/sequencer_reset_tb.sv rtl/sequencer.sv
+
+sequencer-flow:
+	$(PYTHON) tools/sequencer_flow.py
