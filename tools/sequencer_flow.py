@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Runs the kit's stock OpenROAD flow on the sequencer and prints its slack and routing figures."""
-
 import json
+import math
 import os
 import re
 import resource
@@ -28,7 +27,7 @@ def metric(path, key):
     except (OSError, ValueError) as error:
         fail(f"can't read {path}: {error}")
     value = data.get(key)
-    if not isinstance(value, (int, float)) or isinstance(value, bool):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
         fail(f"{path} has no number under {key}")
     return value
 
