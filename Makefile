@@ -125,3 +125,8 @@ mc: all
 	rm -rf build/mc
 	signoff sim $(CONFIG) offset --corner tt --samples 100 -j $(JOBS) --out build/mc > build/mc.log 2>&1 || true
 	$(PYTHON) tools/mc_summary.py build/mc --rst doc/mismatch.rst
+
+# noise estimate at one corner, term by term
+.PHONY: noise
+noise: all
+	signoff sim $(CONFIG) noise --corner $(CORNER) --out build/noise-$(CORNER)

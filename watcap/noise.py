@@ -339,10 +339,10 @@ def within_factor(ratio, factor=SWITCH_FACTOR):
 
 PHASES = {
     "hold": dict(R=1, A=1, B=0, EO=1, ER=0,
-                 dcpath=["Rdc_cf vout xintegrator.sum 1e10 noisy=0"],
+                 dcpath=["Rdc_cf vout xintegrator.sum 1e9 noisy=0"],
                  outputs=[("hold_v1", "v(v1,vcm)"), ("hold_vout", "v(vout,vcm)")]),
     "sample": dict(R=0, A=0, B=1, EO=0, ER=1,
-                   dcpath=["Rdc_cf vout xintegrator.sum 1e10 noisy=0", "Rdc_c3 v1 pm 1e10 noisy=0"],
+                   dcpath=["Rdc_cf vout xintegrator.sum 1e9 noisy=0", "Rdc_c3 v1 pm 1e9 noisy=0"],
                    outputs=[("sample_cf", "v(vout,xintegrator.sum)")]),
 }
 OP_NODES = {"v1": "v(v1)", "pm": "v(pm)", "vout": "v(vout)", "sum": "v(xintegrator.sum)"}

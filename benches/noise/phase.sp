@@ -17,8 +17,9 @@ Ver er_source 0 {vdd*er}
 Verb erb_source 0 {vdd*(1-er)}
 
 * An integrating amplifier has no DC operating point, so each gets a noiseless
-* 10 GOhm across its feedback capacitor, open above 0.8 Hz with Cf and 3.2 Hz with C3.
-* With 100 GOhm or 1 TOhm the SAMPLE operating point failed gmin and source stepping at tt.
+* 1 GOhm across its feedback capacitor, open above 8 Hz with Cf and 32 Hz with C3.
+* With 1 TOhm the operating point failed gmin and source stepping at tt, and with
+* 10 GOhm at slow_cold.
 @DCPATH@
 
 .control
