@@ -228,6 +228,8 @@ Results
      - 26.1
      - 24.5
 
+The same bench with every block as schematic (``--schematic``, tt, same day) gave 1.362 uV/rtHz and r = 1.196.
+
 The total is under the specification's 10 uV/rtHz and its 4 uV/rtHz stretch goal at all three corners. It is about a third above the 1.0 uV/rtHz of the noise budget in Watcap architecture (Budgets). The difference is mainly OTA2's white noise on VOUT in HOLD (88 uV rms at tt, bias included), which enters twice, through the electrodes and at the read (0.74 and 0.70 uV/rtHz against 0.18 in the budget), and the references (0.43 against 0.2). The ``references`` term is almost all VCM's 1 kOhm. VCM carries no decoupling on the bench, so its noise reaches V1 - VCM over a wide band (104 uV rms with the CDS weight at tt, the kT/C of about 0.4 pF) and is stored on C4 when S4a opens. A decoupled VCM on the host chip would remove most of it.
 
 What the estimate leaves out

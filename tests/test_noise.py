@@ -235,3 +235,26 @@ def test_missing_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert noise.main([]) != 0
     assert "vn_uv_rthz =" not in capsys.readouterr().out
+
+
+def flat_spectrum(groups, density):
+    frequency = np.logspace(-1, 9, 201)
+    psd = {group: np.full_like(frequency, density ** 2) for group in groups}
+    total = sum(psd.values())
+    return noise.Spectrum(frequency, psd, dict(psd), total)
+
+
+def test_terms_of_flat_spectra():
+    corner = noise.Corner("tt", 3.3, 27.0, Path("h"), Path("n"), Path("."))
+    white = 1e-9
+    bandwidth = 1e9 - 0.1
+    hold = {"hold_v1": flat_spectrum(["other"], white), "hold_vout": flat_spectrum(["ota2"], white)}
+    sample = {"sample_cf": flat_spectrum(["other"], white)}
+    densities, variances = noise.terms(corner, hold, sample, residue=1.0, electrode_scale=1.0)
+    assert variances["unassigned"] > 0
+    assert densities["ota2_read"] == pytest.approx(noise.aliased_density(white ** 2 * bandwidth), rel=1e-3)
+    assert densities["ota2_offset"] == pytest.approx(noise.OTA2_SCALE * white, rel=1e-6)
+    assert densities["ota1_cds"] == 0
+    expected = densities["ota2_read"] * noise.LOOP_A * noise.loop_transfer()
+    assert densities["ota2_electrodes"] == pytest.approx(expected, rel=1e-9)
+    assert densities["ktc_c4"] * 1e6 == pytest.approx(0.23, abs=0.01)

@@ -490,7 +490,6 @@ def estimate(corner):
     for name, (ratio, resistance) in ratios.items():
         figures[f"thermal_ratio_{name}"] = ratio
         figures[f"resistance_{name}_kohm"] = resistance / 1e3
-    figures["thermal_ratio_rppd_ok"] = float(within_factor(ratios["rppd"][0]))
     if not within_factor(ratios["rppd"][0]):
         raise NoiseError(f"rppd makes {ratios['rppd'][0]:.3f} of 4kTR in .noise, outside a factor {SWITCH_FACTOR}")
     bad = [name for name in CHECKED_SWITCHES if not within_factor(ratios[name][0])]
