@@ -127,7 +127,7 @@ Volts, VCM = 1.65 V. The ``.noise`` runs on the unbiased points did not read low
 Resistor and switch noise in ``.noise``
 ---------------------------------------
 
-Before the path is run, ``benches/noise/devices.sp`` puts each device between a quiet node and an open test node that a noiseless 1 TOhm holds at DC, and compares the test node's noise at 100 kHz with 4kTR, where R is the node's impedance from the same run (output noise over input-referred noise). The rppd resistor is OTA2's zero resistor (0.5 um by 42 um, 9 bends), and the switches are the closed transmission gates of S_R at VCM, of the electrodes at VOUT (EO, checked at VCM) and at VREFP and VREFN (ER). A ratio outside 1/1.5 to 1.5 for rppd fails the bench. For a switch it replaces the electrode switches' ``.noise`` by 4kT Ron from their operating point, which the report states (``switch_noise_replaced``). None of these read wrong at any corner run:
+Before the path is run, ``benches/noise/devices.sp`` puts each device between a quiet node and an open test node that a noiseless 1 TOhm holds at DC, and compares the test node's noise at 100 kHz with 4kTR, where R is the node's impedance from the same run (output noise over input-referred noise). The rppd resistor is OTA2's zero resistor (0.5 um by 42 um, 9 bends), and the switches are the closed transmission gates of S_R at VCM, of the electrodes at VOUT (EO, checked at VCM) and at VREFP and VREFN (ER). A ratio outside 1/1.5 to 1.5 for rppd fails the bench. For EO or ER it replaces that switch's ``.noise`` in the HOLD or SAMPLE deck by 4kT Ron from its operating point, which the report states (``switch_noise_replaced``). S_R's noise is never taken from ``.noise``, only its kT/C. None of these read wrong at any corner run:
 
 .. list-table::
    :header-rows: 1

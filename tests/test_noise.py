@@ -250,7 +250,7 @@ def test_terms_of_flat_spectra():
     bandwidth = 1e9 - 0.1
     hold = {"hold_v1": flat_spectrum(["other"], white), "hold_vout": flat_spectrum(["ota2"], white)}
     sample = {"sample_cf": flat_spectrum(["other"], white)}
-    densities, variances = noise.terms(corner, hold, sample, residue=1.0, electrode_scale=1.0)
+    densities, variances = noise.terms(corner, hold, sample, residue=1.0)
     assert variances["unassigned"] > 0
     assert densities["ota2_read"] == pytest.approx(noise.aliased_density(white ** 2 * bandwidth), rel=1e-3)
     assert densities["ota2_offset"] == pytest.approx(noise.OTA2_SCALE * white, rel=1e-6)
@@ -258,3 +258,12 @@ def test_terms_of_flat_spectra():
     expected = densities["ota2_read"] * noise.LOOP_A * noise.loop_transfer()
     assert densities["ota2_electrodes"] == pytest.approx(expected, rel=1e-9)
     assert densities["ktc_c4"] * 1e6 == pytest.approx(0.23, abs=0.01)
+
+
+def test_switch_noise_replaced_by_its_scale():
+    corner = noise.Corner("tt", 3.3, 27.0, Path("h"), Path("n"), Path("."))
+    hold = {"hold_v1": flat_spectrum(["electrode"], 1e-9), "hold_vout": flat_spectrum(["ota2"], 1e-9)}
+    sample = {"sample_cf": flat_spectrum(["electrode"], 1e-9)}
+    _, plain = noise.terms(corner, hold, sample, residue=1.0)
+    _, scaled = noise.terms(corner, hold, sample, residue=1.0, electrode_scale=(2.0, 2.0))
+    assert scaled["references"] == pytest.approx(2 * plain["references"])

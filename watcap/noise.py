@@ -348,25 +348,23 @@ PHASES = {
 OP_NODES = {"v1": "v(v1)", "pm": "v(pm)", "vout": "v(vout)", "sum": "v(xintegrator.sum)"}
 
 
-def phase_run(corner, phase, dcpath=True):
+def phase_run(corner, phase):
     setting = PHASES[phase]
     printing = []
     for node, expression in OP_NODES.items():
         printing += [f"let op_{node} = {expression}", f'echo "{phase}_op_{node} = $&op_{node}"']
-    analyses, plots = [], []
-    if dcpath:
-        for number, (name, output) in enumerate(setting["outputs"]):
-            analyses += [f"noise {output} Vcm {NOISE_SWEEP} 1",
-                         f"setplot noise{2 * number + 1}", f"write {name}.raw", "setplot const"]
-            plots.append(name)
-    deck = corner.folder / (f"{phase}.sp" if dcpath else f"{phase}_open.sp")
+    analyses = []
+    for number, (name, output) in enumerate(setting["outputs"]):
+        analyses += [f"noise {output} Vcm {NOISE_SWEEP} 1",
+                     f"setplot noise{2 * number + 1}", f"write {name}.raw", "setplot const"]
+    deck = corner.folder / f"{phase}.sp"
     deck.write_text(fill("phase.sp", corner, PHASE=phase.upper(),
                          R=setting["R"], A=setting["A"], B=setting["B"], EO=setting["EO"], ER=setting["ER"],
-                         DCPATH="\n".join(setting["dcpath"]) if dcpath else "* none",
-                         OPPRINT="\n".join(printing), NOISE="\n".join(analyses)))
+                         DCPATH="\n".join(setting["dcpath"]), OPPRINT="\n".join(printing),
+                         NOISE="\n".join(analyses)))
     text = run_ngspice(deck, corner.folder, operating_point=True)
     op = parse_figures(text, [f"{phase}_op_{node}" for node in OP_NODES])
-    raws = {name: read_raw(corner.folder / f"{name}.raw") for name in plots}
+    raws = {name: read_raw(corner.folder / f"{name}.raw") for name, _ in setting["outputs"]}
     return {key.split("_op_")[1]: value for key, value in op.items()}, raws
 
 
@@ -420,8 +418,9 @@ def residue_fraction(kicked, plain):
 
 # the estimate
 
-def terms(corner, hold, sample, residue, electrode_scale):
-    """Every term as a variance of Vm's per-cycle error, except ota2_offset, a density."""
+def terms(corner, hold, sample, residue, electrode_scale=(1.0, 1.0)):
+    """Every term as a variance of Vm's per-cycle error, except ota2_offset, a density.
+    electrode_scale multiplies the electrode switches' noise in HOLD and in SAMPLE."""
     temp = corner.temp
     weight_hold = cds_weight(hold["hold_v1"].frequency)
     weight_sample = cds_weight(sample["sample_cf"].frequency)
@@ -437,9 +436,10 @@ def terms(corner, hold, sample, residue, electrode_scale):
 
     # electrode switches count with the references; bias noise with OTA1 in the CDS
     # samples and with OTA2 on VOUT
-    electrodes = v1.psd(["reference", "electrode"])
-    references = to_vm ** 2 * integrate(v1.frequency, electrodes, weight_hold)
-    references += integrate(cf.frequency, cf.psd(["reference"]) + electrode_scale * cf.psd(["electrode"]),
+    held_scale, sampled_scale = electrode_scale
+    references = to_vm ** 2 * integrate(v1.frequency, v1.psd(["reference"]) + held_scale * v1.psd(["electrode"]),
+                                        weight_hold)
+    references += integrate(cf.frequency, cf.psd(["reference"]) + sampled_scale * cf.psd(["electrode"]),
                             weight_sample)
     vout_white = integrate(vout.frequency, vout.psd(["ota2", "bias"], white_only=True))
     # OTA2's noise moves PM through the bridge before S4a opens
@@ -493,21 +493,21 @@ def estimate(corner):
     if not within_factor(ratios["rppd"][0]):
         raise NoiseError(f"rppd makes {ratios['rppd'][0]:.3f} of 4kTR in .noise, outside a factor {SWITCH_FACTOR}")
     bad = [name for name in CHECKED_SWITCHES if not within_factor(ratios[name][0])]
-    electrode_scale = 1.0
+    # 4kT Ron of a switch at its operating point in place of what .noise gave; S_R's
+    # noise is never taken from .noise, only its kT/C
+    held_scale = 1.0 / ratios["eo"][0] if "eo" in bad else 1.0
+    sampled_scale = 1.0
+    if "er_vrefp" in bad or "er_vrefn" in bad:
+        sampled_scale = 2.0 / (ratios["er_vrefp"][0] + ratios["er_vrefn"][0])
     if bad:
-        if any(name.startswith("er") for name in bad):
-            # 4kT Ron of the switch at its operating point in place of what .noise gave
-            reading = (ratios["er_vrefp"][0] + ratios["er_vrefn"][0]) / 2
-            electrode_scale = 1.0 / reading
         notes.append(f"switches outside a factor {SWITCH_FACTOR} of 4kT Ron in .noise: {', '.join(bad)}; "
                      "the electrode switches' noise is scaled to 4kT Ron")
-    figures["switch_noise_replaced"] = float(electrode_scale != 1.0)
+    figures["switch_noise_replaced"] = float(held_scale != 1.0 or sampled_scale != 1.0)
 
     hold_op, hold = phase_run(corner, "hold")
     sample_op, sample = phase_run(corner, "sample")
-    sampler_switches = switches
-    hold_spectra = {name: spectrum(raw, sampler_switches) for name, raw in hold.items()}
-    sample_spectra = {name: spectrum(raw, sampler_switches) for name, raw in sample.items()}
+    hold_spectra = {name: spectrum(raw, switches) for name, raw in hold.items()}
+    sample_spectra = {name: spectrum(raw, switches) for name, raw in sample.items()}
 
     transient = transient_run(corner)
     residue = residue_fraction(transient, transient_run(corner, kick=0))
@@ -519,7 +519,7 @@ def estimate(corner):
         figures[f"tran_{name}_v"] = tran
     figures["op_error_mv"] = worst * 1e3
 
-    densities, _ = terms(corner, hold_spectra, sample_spectra, residue, electrode_scale)
+    densities, _ = terms(corner, hold_spectra, sample_spectra, residue, (held_scale, sampled_scale))
     for name, density in densities.items():
         figures[name] = density * 1e6
     figures["vn_uv_rthz"] = math.sqrt(sum(density ** 2 for density in densities.values())) * 1e6
