@@ -162,7 +162,7 @@ The kit's closed sg13_hv switches thus make positive thermal noise of the expect
 Results
 -------
 
-``signoff sim signoff/watcap.toml noise --corner CORNER``, run on 2026-12-21 at commit 80612ab with the extracted sampler and the other blocks as schematics. uV/rtHz at Vm, 10 Hz.
+``signoff sim signoff/watcap.toml noise --corner CORNER``, run on 2026-12-21 at commit 80612ab with the extracted sampler and the other blocks as schematics. The tt run repeated at commit 0cab9a6 gave the same figures. uV/rtHz at Vm, 10 Hz.
 
 .. list-table::
    :header-rows: 1
