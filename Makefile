@@ -147,3 +147,8 @@ RUN_LABEL ?= the sign-off run in $(RUN)
 
 datasheet:
 	$(PYTHON) tools/datasheet.py --run $(RUN) --model build/model --label "$(RUN_LABEL)"
+
+# noise estimate at one corner, term by term
+.PHONY: noise
+noise: all
+	signoff sim $(CONFIG) noise --corner $(CORNER) --out build/noise-$(CORNER)
