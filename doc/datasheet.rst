@@ -191,7 +191,9 @@ References
 
 The references set the scale of the output, so their noise and any error between VREFP and
 VREFN appear at VOUT directly. Each must settle within a SAMPLE half through the benches'
-1 kOhm source. VCM also serves the proof mass in test mode. In the precharge after each FORCE it
+1 kOhm source. Most of the references term in the noise plot is the thermal noise of
+the bench's 1 kOhm VCM source without decoupling, so a capacitor on VCM at the host chip
+lowers it. VCM also serves the proof mass in test mode. In the precharge after each FORCE it
 returns the proof mass from VSS to VCM, and a smaller charge is drawn when FORCE starts.
 A host chip that shares VCM with other circuits sees these dips once per test frame, and
 none of this size in normal operation.

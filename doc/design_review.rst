@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was worked through by reviewers who had only the requirements and the plan, and each fault that they could show with a concrete case is listed below with its fix. Findings DR1 to DR15 come from the first review, R1 to R3 from a second one, and R4 to R18 from the review of the first whole circuit and of the changed plan (R17 belongs to the noise bench and R19 to the datasheet, both not built yet). A test or run marked *not built* does not exist yet and stands in ``signoff/pending``.
+The plan was worked through by reviewers who had only the requirements and the plan, and each fault that they could show with a concrete case is listed below with its fix. Findings DR1 to DR15 come from the first review, R1 to R3 from a second one, and R4 to R19 from the review of the first whole circuit and of the changed plan.
 
 .. list-table::
    :header-rows: 1
@@ -56,12 +56,12 @@ The plan was worked through by reviewers who had only the requirements and the p
      - POL applied after the non-overlap logic could tie an electrode to VDD and VSS at once.
      - minor
      - One-hot requests HOLD, SAMPLE, FORCE_P and FORCE_N.
-     - ``levelshift`` bench prints ``overlap_count``; the sequencer testbench is *not built*
+     - ``levelshift`` bench prints ``overlap_count``; ``sequencer_bench`` row (one request in every half period)
    * - DR10
      - A reset during FORCE skipped the return of the proof mass to VCM.
      - minor
      - The precharge follows the end of every FORCE, whatever request comes next.
-     - ``levelshift`` bench; the sequencer testbench is *not built*
+     - ``levelshift`` bench; ``sequencer_bench`` row (HOLD at once after a reset during FORCE)
    * - DR11
      - OTA1 settling to 1e-4 in SAMPLE needed gm/ID near the weak-inversion limit.
      - minor
@@ -71,12 +71,12 @@ The plan was worked through by reviewers who had only the requirements and the p
      - Cf = 20 pF is larger than one MIM device may be.
      - minor
      - Four 5 pF units, the unit of C3.
-     - integrator layout DRC, *not built*
+     - ``tests/test_circuits.py`` checks every MIM device against 5,625 um2; the integrator is not drawn, so no layout DRC covers it
    * - DR13
      - The noise budget left out OTA1's folding devices, the S_R residue, the references' source impedance and OTA2's hold noise.
      - minor
      - About 1.0 uV/rtHz in all.
-     - ``noise`` row, *not built*
+     - ``noise`` row: 1.36 uV/rtHz at tt in the noise bench's run of 2026-12-21, above the 1.0 of this budget (``doc/noise.rst``)
    * - DR14
      - 1 s of CPU per cycle was optimistic for about 230 devices.
      - minor
@@ -151,7 +151,7 @@ The plan was worked through by reviewers who had only the requirements and the p
      - After a loss of VDDD the sequencer resumed in an arbitrary state, for example 14 half periods of FORCE_P before its first SAMPLE.
      - serious
      - The detector's output holds the sequencer's reset, released on a falling CLK edge, and the d_cosim model takes its reset from that net; the first cycle after reset is a normal one (``doc/failures/reset_test_frame.rst``).
-     - ``vddd_loss_return`` and ``vddd_loss_after`` rows; the sequencer testbench is *not built*
+     - ``vddd_loss_return`` and ``vddd_loss_after`` rows; ``sequencer_bench`` row (reset during FORCE, first cycle after reset)
    * - R14
      - The detector's trip point sat below the lowest VDDD at which a shifter still clears, leaving a band of about 0.54 to 0.7 V in which FORCE_P held.
      - serious
@@ -167,6 +167,11 @@ The plan was worked through by reviewers who had only the requirements and the p
      - serious
      - Folded into R12.
      - as R12
+   * - R17
+     - An integrating phase has no DC operating point of its own (OTA2 in HOLD, OTA1 in SAMPLE), so a ``.noise`` run of either phase reads wrong.
+     - moderate
+     - In the noise bench only, 1 GOhm with ``noisy=0`` across Cf and C3 (open above 8 Hz with Cf and 32 Hz with C3). Without it both operating points fell back to ngspice's transient one and OTA2's term read about 21,000 uV/rtHz at tt; with 1 TOhm and 10 GOhm the point still fell back at tt and at slow_cold (``doc/failures/noise_operating_point.rst``).
+     - ``noise`` bench prints each operating point beside a driven transient at the same instant (0.55 mV apart at most at tt, fails above 50 mV or on a fallen-back point)
    * - R18
      - With the kick device's gate tied to VDD the reference still started from the supply ramp, so no bench showed the start-up circuit working.
      - serious

@@ -72,8 +72,9 @@ def parse_netlist(text):
     return subckts
 
 
-def mos_devices(files):
-    """Every sg13_hv MOS with w, l and ng resolved, once for each parameter set that reaches it."""
+def mos_devices(files, models=MOS_MODELS):
+    """Every device of the given models (sg13_hv MOS unless told) with w, l and ng resolved, once for
+    each parameter set that reaches it."""
     subckts = {}
     for path in files:
         for name, body in parse_netlist(Path(path).read_text()).items():
@@ -107,7 +108,7 @@ def mos_devices(files):
             for line in lines:
                 positional, params = split_instance(line)
                 model = positional[-1].lower()
-                if model not in MOS_MODELS:
+                if model not in models:
                     continue
                 width = spice_value(params["w"], values)
                 length = spice_value(params["l"], values)
@@ -174,6 +175,28 @@ def test_circuits_are_found():
 
 def test_every_mos_is_inside_the_fitted_range():
     assert range_violations(mos_devices(CIRCUITS)) == []
+
+
+# one MIM device may not exceed 5,625 um2, so larger capacitors are split into units
+
+MIM_AREA_MAX = 5625e-12
+
+
+def oversized_mims(devices):
+    return [f"{subckt}.{device}: {1e12 * width * length:.0f} um2"
+            for subckt, device, _, width, length, _ in devices if width * length > MIM_AREA_MAX]
+
+
+def test_mim_check_finds_a_large_device(tmp_path):
+    netlist = tmp_path / "large.spice"
+    netlist.write_text(".subckt large A B\nXC A B cap_cmim w=80u l=80u\n.ends\n")
+    assert oversized_mims(mos_devices([netlist], ("cap_cmim",))) == ["large.XC: 6400 um2"]
+
+
+def test_every_mim_is_within_the_largest_device():
+    mims = mos_devices(CIRCUITS, ("cap_cmim",))
+    assert len(mims) > 10
+    assert oversized_mims(mims) == []
 
 
 # devices that a stability bench writes out because its loop closes inside a block
