@@ -6,7 +6,9 @@ module loop_model #(
     parameter real E        = 0.0,
     parameter real VO       = 1.0,
     parameter real SHIFT    = 0.0,
-    parameter real VM_START = 0.0
+    parameter real VM_START = 0.0,
+    // 1: A is the coefficient at rest and scales with C1 + C2 = 2 C0 / (1 - x^2)
+    parameter bit  SCALE_WITH_X = 1'b0
 ) (
     input  logic hold,
     input  logic sample,
@@ -18,19 +20,29 @@ module loop_model #(
 
     // direction of the electrostatic pull that the next SAMPLE reads
     real pull;
+    real a;
+    bit  sampling;
 
     initial begin
-        vm   = VM_START;
-        pull = 0.0;
+        vm       = VM_START;
+        pull     = 0.0;
+        sampling = 1'b0;
     end
 
-    always @(posedge force_p) pull = 1.0;
-    always @(posedge force_n) pull = -1.0;
+    // Edges are taken from known levels only, because the x to 0 step of the
+    // requests at time 0 is a negedge too and would take a spurious update.
+    always @(posedge force_p) if (force_p === 1'b1) pull = 1.0;
+    always @(posedge force_n) if (force_n === 1'b1) pull = -1.0;
+    always @(posedge sample) if (sample === 1'b1) sampling = 1'b1;
 
-    // one bridge update per SAMPLE
+    // one bridge update per SAMPLE, with x as it stands at the end of SAMPLE
     always @(negedge sample) begin
-        vm   = (1.0 - LEAK) * vm + A * ((x * VO + pull * SHIFT) - vm) + E;
-        pull = 0.0;
+        if (sampling && sample === 1'b0) begin
+            a        = SCALE_WITH_X ? A / (1.0 - x * x) : A;
+            vm       = (1.0 - LEAK) * vm + a * ((x * VO + pull * SHIFT) - vm) + E;
+            pull     = 0.0;
+            sampling = 1'b0;
+        end
     end
 
 endmodule
