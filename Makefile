@@ -125,3 +125,15 @@ mc: all
 	rm -rf build/mc
 	signoff sim $(CONFIG) offset --corner tt --samples 100 -j $(JOBS) --out build/mc > build/mc.log 2>&1 || true
 	$(PYTHON) tools/mc_summary.py build/mc --rst doc/mismatch.rst
+
+# Runs outside CI. The model bench at each corner with its long records (transfer over
+# x and the step from 0 to 0.25), collected as CSV in build/model and written to doc/model.rst.
+MODEL_OUT = build/model
+
+.PHONY: model-records
+
+model-records: all
+	rm -rf $(MODEL_OUT) && mkdir -p $(MODEL_OUT)
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j $(JOBS) \
+	  --out $(MODEL_OUT)/runs > $(MODEL_OUT)/runs.log 2>&1 || true
+	$(PYTHON) -m watcap.model report $(MODEL_OUT)/runs --csv $(MODEL_OUT) --rst doc/model.rst

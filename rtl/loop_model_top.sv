@@ -77,7 +77,10 @@ module loop_model_top #(
         end
     end
 
-    // x steps at a rising edge, in the HOLD before a SAMPLE, as in the settling bench
+    // The SAMPLE that ends at a rising edge still reads the old x, so x steps a
+    // few microseconds into the HOLD that follows, before the next SAMPLE.
+    localparam real STEP_DELAY = 4000.0;
+
     int  cycle = 0;
     int  point = 0;
     real next;
@@ -91,7 +94,7 @@ module loop_model_top #(
                 $display("done");
                 $finish;
             end
-            x = next;
+            #(STEP_DELAY) x = next;
         end
     end
 

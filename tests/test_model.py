@@ -265,6 +265,9 @@ def test_step_record_counts_the_model_settling(tmp_path):
     rows = model.step_record(tmp_path, p)
     held = np.array([row[2] for row in rows])
     assert held[0] == pytest.approx(p.e / (p.a_rest() + p.leak), rel=1e-6)
+    # the step lands in a HOLD, so the first read after it has no update yet
+    assert rows[1][1] == 0.25 and held[1] == pytest.approx(held[0], abs=1e-9)
+    assert held[2] == pytest.approx((1 - p.leak) * held[1] + p.a * (0.25 - held[1]) + p.e, rel=1e-9)
     # 1 - a to the power of the cycles is the part left, and the first under 1% ends the count
     ratio = 1 - p.a - p.leak
     expected = int(np.ceil(np.log(0.01) / np.log(ratio))) + 1
@@ -280,3 +283,15 @@ def test_transfer_record_error_is_the_fixed_point(tmp_path):
     middle = rows[25]
     assert middle[0] == pytest.approx(0.0)
     assert middle[2] == pytest.approx(p.e / (p.a_rest() + p.leak), rel=1e-6)
+
+
+@needs_icarus
+@pytest.mark.parametrize("pol, sign", [(1, 1), (0, -1)])
+def test_self_test_pull_follows_the_force_request(tmp_path, pol, sign):
+    p = parameters()
+    reads = model.run_model(tmp_path, p, vm_start=0.0, x_start=0.0, cycles=8 * 60,
+                            shift=0.018, test=1, pol=pol)
+    settled = p.e / (p.a_rest() + p.leak)
+    # one update a frame of eight periods, so the pull shows at the end only
+    assert reads["vm"][-1] - settled == pytest.approx(sign * 0.018 * p.a_rest() / (p.a_rest() + p.leak),
+                                                       rel=1e-3)

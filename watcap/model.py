@@ -499,12 +499,12 @@ def loop_figures(wave, start, x=X, vo=VO):
 # loop model in Icarus
 
 def run_model(folder, parameters, vm_start, x_start, x_stop=None, x_step=0.0,
-              cycles=MODEL_CYCLES, vo=VO):
+              cycles=MODEL_CYCLES, vo=VO, shift=0.0, test=0, pol=0):
     folder.mkdir(parents=True, exist_ok=True)
     values = {"A": parameters.a_rest(), "LEAK": parameters.leak, "E": parameters.e, "VO": vo,
-              "VM_START": vm_start, "X_START": x_start,
+              "SHIFT": shift, "VM_START": vm_start, "X_START": x_start,
               "X_STOP": x_start if x_stop is None else x_stop, "X_STEP": x_step,
-              "CYCLES": int(cycles)}
+              "CYCLES": int(cycles), "TEST": int(test), "POL": int(pol)}
     program = folder / "loop_model.vvp"
     command = ["iverilog", "-g2012", "-s", "loop_model_top", "-o", str(program)]
     for key, value in values.items():
@@ -773,7 +773,7 @@ def report(runs, csv_folder, page, command, netlist, date):
 
     lines += ["Transfer", "--------", "",
               "x steps from -0.25 to +0.25 by 0.01, and Vm is read after "
-              f"{TRANSFER_CYCLES} cycles at each step. The error is Vm - x Vo. Every tenth "
+              f"{TRANSFER_CYCLES} cycles at each step. The error is Vm - x Vo. Every fifth "
               "point is listed here and all of them are in the CSV files.", ""]
     rows = []
     for index, row in enumerate(transfers[done[0]]):
