@@ -2,10 +2,11 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -601,8 +602,15 @@ def write_csv(path, header, rows):
 
 # the bench
 
+def cpu_used():
+    """CPU seconds of this process and of the simulators that it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run_bench(corner):
-    started = time.process_time()
+    started = cpu_used()
     corner.directory.mkdir(parents=True, exist_ok=True)
 
     # the long whole-loop run beside the block runs, two simulations at a time
@@ -651,7 +659,7 @@ def run_bench(corner):
         "model_cycles_1pct": settling_cycles(step),
         "transfer_error_max_uv": 1e6 * max(abs(row[2]) for row in transfer),
         "loop_cpu_s": cpu_seconds(loop_log),
-        "script_cpu_s": time.process_time() - started,
+        "cpu_s": cpu_used() - started,
     }
     return figures
 
@@ -677,6 +685,8 @@ PARAMETER_ROWS = (
     ("vm_diff_mv", "difference (mV)", "{:.4f}"),
     ("model_cycles_1pct", "cycles to 1% after the step from 0 to 0.25", "{:.0f}"),
     ("transfer_error_max_uv", "largest transfer error (uV)", "{:.1f}"),
+    ("loop_cpu_s", "CPU time of the whole-loop run (s)", "{:.0f}"),
+    ("cpu_s", "CPU time of the bench (s)", "{:.0f}"),
 )
 
 
