@@ -112,8 +112,9 @@ Typical performance
 
 The step response is the held Vm after x steps from 0 to 0.25, from the settling bench of
 the sign-off run (transistors, dots) and from the loop model with the parameters that the
-model bench finds at each corner (lines). The grey band is ±1% of the step around its final
-value.
+model bench finds at each corner (lines). The transistor runs start 20 mV above their answer
+before the step, as every whole-loop bench does, so their first value is not 0. The grey
+band is ±1% of the step around its final value.
 
 .. image:: plots/settling.png
 
@@ -123,9 +124,11 @@ lines are the sensor model's predicted shift from the value held before the firs
 
 .. image:: plots/selftest.png
 
-The transfer is the model's settled Vm from x = -0.25 to +0.25 in steps of 0.01 at tt,
-with its error from x·Vo. The gain error comes from OTA2's finite gain and the offset from
-the charge that each cycle leaves.
+The transfer is the model's settled Vm from x = -0.25 to +0.25 in steps of 0.01, with its
+error from x·Vo at each corner. The error is the charge error e that each cycle leaves,
+divided by the loop coefficient a, which grows with |x| as C1 + C2 does. OTA2's finite
+gain adds less than 1 uV. The model's parameters and its agreement with the transistors
+are listed in ``doc/model.rst``.
 
 .. image:: plots/transfer.png
 

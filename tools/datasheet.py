@@ -25,6 +25,8 @@ from watcap import measure  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 SOURCE_OHMS = 1e3
+NOISE_TERMS = ("ota1_cds", "ota2_offset", "ota2_s4b", "ota2_electrodes", "ota2_read", "sr_residue",
+               "ktc_c4", "ktc_electrodes", "references", "unassigned")
 DIP_BAND = 0.01
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:purple", "fast_hot": "tab:red"}
 
@@ -81,9 +83,9 @@ def typical(values):
 
 def source_of(run, figure):
     bench = figure.split(".")[0]
-    if bench in SOURCES:
-        return SOURCES[bench]
     netlist = netlist_of(run, figure)
+    if bench in SOURCES:
+        return SOURCES[bench] + (f", {netlist}" if netlist != "no netlist" else "")
     return "transistors, " + netlist
 
 
@@ -134,8 +136,11 @@ def settling_plot(run, model, out, plt):
         cycles = np.arange(int(after.sum()))
         axis.plot(cycles, 1e3 * held[after], "o", ms=3, color=COLOURS[corner],
                   label=f"{corner}, transistors")
+        # the model's cycle 1 is the HOLD in which x steps
         steps = np.genfromtxt(model / f"step_{corner}.csv", delimiter=",", names=True)
-        axis.plot(steps["cycle"], 1e3 * steps["vm"], "-", lw=1, color=COLOURS[corner],
+        if steps.size < 2 or not np.any(steps["x"] != steps["x"][0]):
+            raise SystemExit(f"error: {model}/step_{corner}.csv holds no step")
+        axis.plot(steps["cycle"] - 1, 1e3 * steps["vm_v"], "-", lw=1, color=COLOURS[corner],
                   label=f"{corner}, model")
     axis.axhspan(247.5, 252.5, color="0.9", zorder=0)
     axis.set_xlim(0, 30)
@@ -172,14 +177,20 @@ def selftest_plot(run, out, plt):
 
 
 def transfer_plot(model, out, plt):
-    data = np.genfromtxt(model / "transfer_tt.csv", delimiter=",", names=True)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
-    top.plot(data["x"], 1e3 * data["vm"], "o-", ms=2, lw=1)
-    top.set_ylabel("settled Vm (mV)")
+    for corner in CORNERS:
+        data = np.genfromtxt(model / f"transfer_{corner}.csv", delimiter=",", names=True)
+        if data.size < 2:
+            raise SystemExit(f"error: {model}/transfer_{corner}.csv holds no transfer")
+        if corner == "tt":
+            top.plot(data["x"], 1e3 * data["vm_v"], "o-", ms=2, lw=1, color=COLOURS[corner])
+        bottom.plot(data["x"], 1e6 * data["error_v"], "o-", ms=2, lw=1, color=COLOURS[corner],
+                    label=corner)
+    top.set_ylabel("settled Vm at tt (mV)")
     top.grid(alpha=0.3)
-    bottom.plot(data["x"], 1e3 * (data["vm"] - data["x"] * measure.VO), "o-", ms=2, lw=1)
-    bottom.set_ylabel("Vm - x Vo (mV)")
+    bottom.set_ylabel("Vm - x Vo (uV)")
     bottom.set_xlabel("x = (C1 - C2) / (C1 + C2)")
+    bottom.legend(fontsize=7)
     bottom.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "transfer.png", dpi=90)
@@ -195,15 +206,14 @@ def printed_figures(path):
 
 
 def noise_plot(run, out, plt):
-    log = run / "spec" / "noise" / "tt" / "run.log"
+    log = run / "spec" / "noise" / "tt" / "command.log"
     figures = printed_figures(log)
-    terms = {name[:-len("_uv_rthz")]: value for name, value in figures.items()
-             if name.endswith("_uv_rthz") and name != "vn_uv_rthz"}
-    if not terms or "vn_uv_rthz" not in figures:
-        raise SystemExit(f"error: no noise terms in {log}")
-    names = sorted(terms, key=terms.get)
+    missing = [name for name in NOISE_TERMS + ("vn_uv_rthz",) if name not in figures]
+    if missing:
+        raise SystemExit(f"error: {log} lacks {', '.join(missing)}")
+    names = sorted(NOISE_TERMS, key=figures.get)
     figure, axis = plt.subplots(figsize=(6.4, 0.3 * len(names) + 1.2))
-    axis.barh(names + ["total"], [terms[name] for name in names] + [figures["vn_uv_rthz"]],
+    axis.barh(names + ["total"], [figures[name] for name in names] + [figures["vn_uv_rthz"]],
               color=["tab:blue"] * len(names) + ["tab:red"])
     axis.set_xlabel("output noise density at 10 Hz (uV/rtHz), tt, estimate")
     axis.grid(alpha=0.3, axis="x")

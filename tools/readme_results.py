@@ -65,7 +65,7 @@ def netlist_of(run, figure):
     bench = figure.split(".")[0]
     cells = list((run / "spec" / bench).glob("*/cells.spice")) if bench else []
     if not cells:
-        return "none"
+        return "no netlist"
     if any("extracted by" in path.read_text() for path in cells):
         return "extracted sampler, other blocks schematic"
     return "schematic"

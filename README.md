@@ -6,7 +6,7 @@ Watcap is a capacitive accelerometer readout IP for a wrist-worn activity and fa
 
 so the transfer rests on the sensor's ratio and on Vo alone and needs no trim. OTA1's offset is removed by its reset in HOLD, and the reset switch's charge by correlated double sampling on C4. The whole readout draws about 6 uA from VDD. A test mode puts a net electrostatic force on the proof mass, so that a production tester can check the sensor without shaking it.
 
-This page is the reference manual. `doc/design_review.rst` lists the faults found in the plan and how each is covered, `doc/failures/` holds one note for each design failure with its cause and fix, `doc/crossings.rst` the runs at the crossings of the corners and `doc/mismatch.rst` the 100-sample offset run.
+This page is the reference manual. `doc/datasheet.rst` is the datasheet, with the electrical characteristics, the typical curves, the reference load and the tester's procedure. `doc/model.rst` gives the loop model's parameters and long records, `doc/noise.rst` the noise estimate term by term, and `doc/sequencer.rst` the sequencer's testbench, reset test and flow. `doc/design_review.rst` lists the faults found in the plan and how each is covered, `doc/failures/` holds one note for each design failure with its cause and fix, `doc/crossings.rst` the runs at the crossings of the corners and `doc/mismatch.rst` the 100-sample offset run.
 
 ## Block diagram
 
@@ -75,15 +75,11 @@ In HOLD OTA1 follows with its own offset stored on C4 through S4a, and the elect
 | dead time between switch groups | 20 to 500 ns, S4a's delay included | `dead_time_min`, `dead_time_max` rows (`levelshift` bench) |
 | test frame | 16 half periods: FORCE for 14, then HOLD and SAMPLE | `selftest` bench |
 | precharge | the first 1 us of the HOLD after FORCE | `selftest_v1_max` and `selftest_electrodes` rows |
-| loop coefficient a | 0.25 at rest, 0.18 to 0.36 over capacitor corners, sensor ±20% and x = 0.25 | `settling` row |
+| loop coefficient a | 0.25 at rest, 0.18 to 0.36 over capacitor corners, sensor ±20% and x = 0.25 | `settling` row; `loop_coefficient` row (model bench) |
 
 ### Self-test procedure
 
-1. After reset, run at least three normal cycles and read the held Vm at rest. Then raise TEST with POL low. The sequencer starts a frame at the next frame boundary; a frame that has started is always finished.
-2. Wait seven frames (56 cycles). Each frame moves Vm by about a quarter of the remaining shift, so after seven frames (1 - a)^7, about 13% of the shift, is still to come; the bench reads frames 3 to 6 and takes the limit of their geometric convergence, which is what a tester does with four reads.
-3. Read the held Vm in each frame's HOLD, 0.5 us before CLK falls, and take the limit as above. Repeat with POL high.
-4. Compare each shift with the pass window (15%) around the sensor model's prediction for the measured VDD. The shift is about 17 mV at 3.3 V and scales with VDD squared.
-
+Raise TEST with POL low; the first test frame starts at the next rising CLK edge. Vm moves towards the shifted value by about a quarter of the remaining distance each frame, so the tester reads the held Vm in the last HOLD of a few frames and takes the limit of their geometric convergence. Then the same with POL high. Each shift must lie within 15% of the sensor model's prediction for the measured VDD, about 17 mV at 3.3 V, scaling with VDD squared. The datasheet gives the steps, the frames to read and the pass windows.
 
 ### Supply sequence
 
@@ -112,6 +108,19 @@ Each block is one SPICE subcircuit in `circuits/`, with the reason for each size
 | sequencer | `rtl/sequencer.sv` | synthesisable SystemVerilog, both CLK edges, one-hot requests, TEST and POL at frame boundaries |
 
 The sequencer runs in ngspice as an Icarus model through d_cosim (`benches/sequencer_cosim.spice`); the supply-current bench runs its synthesised gate netlist as kit cells instead (`make rtl` writes it).
+
+### Loop model, noise estimate and sequencer checks
+
+| Part | Files | What it does |
+|---|---|---|
+| loop model | `rtl/loop_model.sv`, `rtl/loop_model_top.sv` | real-number SystemVerilog, one update Vm(k) = (1 - l) Vm(k-1) + a (x Vo - Vm(k-1)) + e per SAMPLE request of the sequencer, with the self-test pull after FORCE |
+| model bench | `watcap/model.py`, `benches/model/` | takes a from the capacitors of the netlist and OTA1's settling, l from OTA2's DC gain and e from OTA2's offset and the switches' injection, in block runs at the corner; runs the whole loop at x = 0.25 on transistors and the model in Icarus, and prints their difference |
+| noise bench | `watcap/noise.py`, `benches/noise/` | an estimate: `.noise` of the analog path held in HOLD and in SAMPLE, with 1 GOhm noiseless DC paths across Cf and C3 (R17), sampled kT/C terms, aliased into 16 kHz and carried to Vm at 10 Hz by the loop's transfer; each operating point is printed beside a driven transient |
+| sequencer testbench | `rtl/sequencer_tb.sv` | self-checking, with the loop model: one-hot requests, frame timing, TEST and POL at frame boundaries, reset during FORCE, Vm following x and the self-test shift in the sign of POL |
+| reset test | `rtl/sequencer_reset_tb.sv` | counts outputs unknown after reset from unknown inputs |
+| sequencer flow | `tools/sequencer_flow.py`, `flow/` | the kit's stock OpenROAD flow on sg13g2_stdcell, slow and fast Liberty, 5% derate; prints setup and hold slack and routing violations |
+
+The noise figure is an estimate because ngspice has no periodic noise analysis and its devices make no noise in a transient.
 
 ## Layout
 
@@ -200,6 +209,10 @@ From the repository root, with the tools below:
     make check       # everything: builds, pytest, DRC, LVS and signoff on every configuration
     make crossings   # outside CI: the crossing runs, written to doc/crossings.rst
     make mc          # outside CI: the offset bench with 100 mismatch samples, written to doc/mismatch.rst
+    make model-records  # outside CI: the model bench at three corners, transfer and steps in build/model, doc/model.rst
+    make noise       # the noise estimate at one corner, term by term
+    make sequencer-tb sequencer-reset sequencer-flow   # the sequencer's testbench, reset test and flow
+    make datasheet   # the datasheet's tables and plots from build/signoff/watcap and build/model (RUN=, RUN_LABEL=)
 
 `make loop CORNER=slow_cold` runs another corner. `.ci/run` is the test command of CI: it installs what it needs and runs `make check`.
 
@@ -208,16 +221,17 @@ From the repository root, with the tools below:
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and `watcap.spice` joining them |
-| `rtl/` | the sequencer in SystemVerilog, its d_cosim wrapper and synthesis script |
+| `rtl/` | the sequencer in SystemVerilog, its d_cosim wrapper, synthesis script, testbench and reset test, and the loop model |
+| `flow/` | the sequencer's settings and SDC for the stock OpenROAD flow, run by `tools/sequencer_flow.py` |
 | `sensor/` | the Verilog-A sensor model of the benches |
 | `layout/` | the gdstk script of the sampling stage and its PNG renderer |
-| `benches/` | ngspice decks, one a sign-off bench |
-| `watcap/` | the measurements that the benches run as their post step |
+| `benches/` | ngspice decks, one a sign-off bench, and the decks of the model and noise benches |
+| `watcap/` | the measurements that the benches run as their post step, and the model and noise benches |
 | `tests/` | pytest suite, its cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `tools/` | gm/ID tables, gate-netlist converter, run tables for the docs |
+| `tools/` | gm/ID tables, gate-netlist converter, Icarus bench runner, sequencer flow script, generators of the README's results, the run tables and the datasheet |
 | `signoff/` | sign-off configurations, the locked limits, the crossing corners and the pending list |
-| `doc/` | design review, crossing and mismatch runs, failure notes, layout picture |
+| `doc/` | datasheet and its plots, model, noise and sequencer pages, design review, crossing and mismatch runs, failure notes, layout picture |
 
 ## Tools
 
-ngspice 45 with d_cosim and Icarus Verilog 13, OpenVAF, Yosys with read_slang, KLayout with the kit's DRC and LVS decks, Magic and Netgen (used by signoff's extraction and LVS), Python 3.11 with numpy, pytest and gdstk, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Python and Debian packages and stops with an error if one of the EDA tools is missing.
+ngspice 45 with d_cosim and Icarus Verilog 13, OpenVAF, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, KLayout with the kit's DRC and LVS decks, Magic and Netgen (used by signoff's extraction and LVS), Python 3.11 with numpy, pytest and gdstk (and matplotlib for `make datasheet`, which CI does not run), GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Python and Debian packages and stops with an error if one of the EDA tools is missing.
