@@ -641,10 +641,13 @@ def bias_start_figures(wave):
 
 # command line
 
-def _environment(name, kind=float):
+def environment(name, kind=float):
+    """A setting that signoff passes to a bench, as a number, an integer or a string."""
     text = os.environ.get(name)
     if text is None or not text.strip():
         raise MeasureError(f"environment variable {name} is not set")
+    if kind is str:
+        return text.strip()
     try:
         value = float(text)
     except ValueError:
@@ -666,14 +669,14 @@ def measure(bench, directory):
     if bench == "settling":
         return settling_figures(load(directory, "settling.dat", WAVE_COLUMNS + ("v(xin)",)))
     if bench == "selftest":
-        vdd = _environment("SIGNOFF_VDD")
-        pol = _environment("SIGNOFF_POL", int)
-        cscale = _environment("SIGNOFF_CSCALE") if "SIGNOFF_CSCALE" in os.environ else 1.0
+        vdd = environment("SIGNOFF_VDD")
+        pol = environment("SIGNOFF_POL", int)
+        cscale = environment("SIGNOFF_CSCALE") if "SIGNOFF_CSCALE" in os.environ else 1.0
         columns = WAVE_COLUMNS + ("v(test)", "v(v1)", "v(e1)", "v(e2)", "v(vdd)")
         wave = load(directory, "selftest.dat", columns)
         return selftest_figures(wave, vdd, pol, cscale=cscale)
     if bench == "startup":
-        ramp_end = 1e-6 * _environment("SIGNOFF_RAMP_US")
+        ramp_end = 1e-6 * environment("SIGNOFF_RAMP_US")
         columns = WAVE_COLUMNS + ("v(vres)", "v(vres_running)", "v(xout)")
         return startup_figures(load(directory, "startup.dat", columns), ramp_end)
     if bench == "bias_start":

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from watcap import measure
-from watcap.measure import MeasureError
+from watcap.measure import MeasureError, environment
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -66,21 +66,6 @@ CAP_RANGE = (0.1e-12, 100e-12)
 
 # decks and simulators
 
-def setting(name, kind=float):
-    text = os.environ.get(name)
-    if text is None or not text.strip():
-        raise MeasureError(f"environment variable {name} is not set")
-    if kind is str:
-        return text.strip()
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"environment variable {name}={text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"environment variable {name}={text!r} is not finite")
-    return value
-
-
 @dataclass
 class Corner:
     name: str
@@ -91,13 +76,13 @@ class Corner:
 
     @classmethod
     def from_environment(cls):
-        header = Path(setting("SIGNOFF_HEADER", str))
-        netlist = Path(setting("SIGNOFF_NETLIST", str))
-        directory = Path(setting("SIGNOFF_DIR", str))
+        header = Path(environment("SIGNOFF_HEADER", str))
+        netlist = Path(environment("SIGNOFF_NETLIST", str))
+        directory = Path(environment("SIGNOFF_DIR", str))
         for path in (header, netlist):
             if not path.is_file():
                 raise MeasureError(f"{path}: file not found")
-        return cls(setting("SIGNOFF_CORNER", str), setting("SIGNOFF_VDD"), header, netlist,
+        return cls(environment("SIGNOFF_CORNER", str), environment("SIGNOFF_VDD"), header, netlist,
                    directory)
 
 
