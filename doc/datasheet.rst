@@ -105,6 +105,373 @@ ngspice has no periodic noise analysis and its devices make no noise in a transi
 model row compares the real-number loop model with the transistors.
 
 .. generated: characteristics, by tools/datasheet.py, do not edit
+
+From the CI run (`.ci/run` in a fresh clone with an empty HOME) of 2026-12-21 at commit 9e26475, `signoff run signoff/watcap.toml` (report written 2026-12-21), verdict PASS. The typical value is the one at tt (a range where the row is swept), the worst is the sign-off's worst over tt, slow_cold and fast_hot with the corner where it was found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Parameter
+     - Limit
+     - Typical
+     - Worst
+     - At
+     - Source
+     - Status
+   * - ``function_tt``
+     - Settled Vm at x = +0.25, error against x*Vo; transistors, typical
+     - at most 5 mV
+     - 0.0407
+     - 0.0407 mV
+     - tt
+     - transistors, extracted sampler, other blocks schematic
+     - met
+   * - ``function``
+     - Settled Vm at x = +0.25, error against x*Vo; transistors, every corner
+     - at most 5 mV
+     - 0.0407
+     - 0.06447 mV
+     - slow_cold
+     - transistors, extracted sampler, other blocks schematic
+     - met
+   * - ``gain``
+     - (Vm(+0.25) - Vm(-0.25)) / (0.5 Vo); transistors, every corner
+     - at least 0.99, at most 1.01 V/V
+     - 1
+     - 0.9999 V/V
+     - slow_cold
+     - transistors, extracted sampler, other blocks schematic
+     - met
+   * - ``offset``
+     - |Vm| at C1 = C2, untrimmed, fixed-seed mismatch run; transistors, typical
+     - at most 10 mV
+     - 0.02426 to 0.6412
+     - 0.6412 mV
+     - tt sample 9
+     - transistors, extracted sampler, other blocks schematic
+     - met
+   * - ``settling``
+     - Cycles to within 1% of final Vm after a step in x from 0 to 0.25, sensor capacitance at 0.8, 1.0 and 1.2 of nominal; transistors
+     - at most 24 cycles
+     - 14 to 21
+     - 23 cycles
+     - slow_cold cscale=0.8
+     - transistors, extracted sampler, other blocks schematic
+     - met
+   * - ``selftest``
+     - Vm shift in test mode against the sensor model's prediction, each polarity (POL low and high); transistors
+     - at most 15 %
+     - 0.3386 to 0.5041
+     - 0.9618 %
+     - slow_cold pol=1
+     - transistors, extracted sampler, other blocks schematic
+     - met
+   * - ``startup``
+     - Reference started and Vm settled within 1% after the end of the supply ramp (10 us and 1 ms ramps); transistors
+     - at most 2 ms
+     - 1.14 to 1.161
+     - 1.255 ms
+     - slow_cold ramp_us=10
+     - transistors, extracted sampler, other blocks schematic
+     - met
+   * - ``reference_start``
+     - Beta-multiplier current within 10% of final after the end of the supply ramp; transistors
+     - at most 2 ms
+     - 0 to 0
+     - 0.0005715 ms
+     - slow_cold ramp_us=10
+     - transistors, extracted sampler, other blocks schematic
+     - met
+   * - ``current``
+     - Supply current I(VDD) + I(VDDD) at 3.3 V and 27 C, sequencer included; transistors, typical
+     - at most 16 uA
+     - 5.92
+     - 5.92 uA
+     - tt
+     - transistors, extracted sampler, other blocks schematic
+     - met
+   * - ``noise``
+     - Output noise density at 10 Hz; model, estimated from .noise and sampled kT/C
+     - at most 10 uV/rtHz
+     - 1.358
+     - 1.443 uV/rtHz
+     - fast_hot
+     - estimate from .noise of the blocks, extracted sampler, other blocks schematic
+     - met
+   * - ``model_agreement``
+     - |Vm(model) - Vm(transistors)| settled at x = 0.25
+     - at most 3 mV
+     - 0.006092
+     - 0.01181 mV
+     - slow_cold
+     - model against transistors, extracted sampler, other blocks schematic
+     - met
+   * - ``ota1_stability``
+     - OTA1 loop phase margin in its highest-feedback phase, with its real load; transistors
+     - at least 60 deg
+     - 88.74
+     - 88.71 deg
+     - fast_hot
+     - transistors, schematic
+     - met
+   * - ``ota2_stability``
+     - OTA2 loop phase margin with Cf feedback and the electrode and output load; transistors
+     - at least 60 deg
+     - 87.02
+     - 84.42 deg
+     - fast_hot
+     - transistors, extracted sampler, other blocks schematic
+     - met
+   * - ``sequencer_bench``
+     - Failed checks of the self-checking sequencer testbench around the loop model
+     - at most 0 count
+     - 0
+     - 0 count
+     - tt
+     - logic simulation (Icarus)
+     - met
+   * - ``sequencer_reset``
+     - Outputs unknown after reset in Icarus
+     - at most 0 count
+     - 0
+     - 0 count
+     - tt
+     - logic simulation (Icarus)
+     - met
+   * - ``sequencer_setup``
+     - Worst setup slack of the routed sequencer at the slow and fast Liberty corners, 5% derate
+     - at least 0 ns
+     - 999.7
+     - 999.7 ns
+     - tt
+     - OpenROAD flow, slow and fast Liberty
+     - met
+   * - ``sequencer_hold``
+     - Worst hold slack of the routed sequencer at the slow and fast Liberty corners, 5% derate
+     - at least 0 ns
+     - 0.138
+     - 0.138 ns
+     - tt
+     - OpenROAD flow, slow and fast Liberty
+     - met
+   * - ``sequencer_route``
+     - Routing violations of the sequencer after detailed routing
+     - at most 0 count
+     - 0
+     - 0 count
+     - tt
+     - OpenROAD flow, slow and fast Liberty
+     - met
+   * - ``phase_states``
+     - Level shifters and phase generator: switch states wrong at the ten checkpoints of the request sequence
+     - at most 0 count
+     - 0
+     - 0 count
+     - tt
+     - transistors, schematic
+     - met
+   * - ``phase_overlap``
+     - Exclusive switch groups closed together during the request sequence
+     - at most 0 count
+     - 0
+     - 0 count
+     - tt
+     - transistors, schematic
+     - met
+   * - ``dead_time_min``
+     - Shortest dead time between switch groups
+     - at least 20 ns
+     - 45.75
+     - 41.07 ns
+     - fast_hot
+     - transistors, schematic
+     - met
+   * - ``dead_time_max``
+     - Longest dead time between switch groups, S4a delay included
+     - at most 500 ns
+     - 267.2
+     - 328.9 ns
+     - slow_cold
+     - transistors, schematic
+     - met
+   * - ``levelshift_off``
+     - Level shifter outputs high after a supply ramp without VDDD
+     - at most 0 count
+     - 0
+     - 0 count
+     - tt
+     - transistors, schematic
+     - met
+   * - ``levelshift_crossing``
+     - Switch states wrong at slow, 0 C, VDD 3.6 V and VDDD 1.08 V
+     - at most 0 count
+     - 
+     - 0 count
+     - slow_cold vdd=3.6
+     - transistors, schematic
+     - met
+   * - ``selftest_v1_max``
+     - Highest OTA1 output in test frames, which the precharge must not lift above the supply
+     - at most 3 V
+     - 1.688 to 1.688
+     - 1.85 V
+     - fast_hot pol=0
+     - transistors, extracted sampler, other blocks schematic
+     - met
+   * - ``bias_start``
+     - Reference within 10% of a running copy after the core is released from its off state
+     - at most 100 us
+     - 0.7892
+     - 1.577 us
+     - slow_cold
+     - transistors, schematic
+     - met
+   * - ``bias_restart``
+     - Reference within 10% of a running copy after VDD dips to 0.4 V for 10 us
+     - at most 100 us
+     - 0.1595
+     - 0.1595 us
+     - tt
+     - transistors, schematic
+     - met
+   * - ``selftest_electrodes``
+     - Largest excursion of E1 or E2 above VDD or below VSS in the self-test run
+     - at most 0.2 V
+     - 0.03022 to 0.03022
+     - 0.03562 V
+     - fast_hot pol=0
+     - transistors, extracted sampler, other blocks schematic
+     - met
+   * - ``vddd_detector_unsafe``
+     - VDDD levels from 0.55 to 0.80 V at which a shifter with the detector still holds its request 10 us after being asked to clear, VDD 3.6 V
+     - at most 0 count
+     - 0
+     - 0 count
+     - tt vdd=3.6
+     - transistors, schematic
+     - met
+   * - ``vddd_detector_margin``
+     - Highest VDDD at which the detector clears, above the lowest at which a shifter clears on its own within 10 us, VDD 3.6 V
+     - at least 10 mV
+     - 90
+     - 50 mV
+     - slow_cold vdd=3.6
+     - transistors, schematic
+     - met
+   * - ``vddd_detector_record``
+     - Steps of the detector bench in which the shifters were not set before VDDD dropped
+     - at most 0 count
+     - 0
+     - 0 count
+     - tt vdd=3.6
+     - transistors, schematic
+     - met
+   * - ``vddd_detector_lost``
+     - Detector not clearing with VDDD at 0
+     - at most 0 count
+     - 0
+     - 0 count
+     - tt vdd=3.6
+     - transistors, schematic
+     - met
+   * - ``vddd_detector_current``
+     - Detector supply current with VDDD present or lost
+     - at most 50 nA
+     - 28.79
+     - 32.76 nA
+     - fast_hot vdd=3.6
+     - transistors, schematic
+     - met
+   * - ``vddd_loss_hold``
+     - VDDD lost for 100 us during FORCE_P: time from the loss to HOLD, precharge included
+     - at most 15 us
+     - 2.272
+     - 2.505 us
+     - slow_cold
+     - transistors, schematic
+     - met
+   * - ``vddd_loss_states``
+     - VDDD lost: shifter outputs other than OUT 0 and OUTB 1, or switches other than HOLD's, from 15 us after the loss until the return
+     - at most 0 count
+     - 0
+     - 0 count
+     - tt
+     - transistors, schematic
+     - met
+   * - ``vddd_loss_return``
+     - VDDD lost: cycles from VDDD back at 1.08 V to the first SAMPLE
+     - at most 2 cycles
+     - 1.456
+     - 1.456 cycles
+     - slow_cold
+     - transistors, schematic
+     - met
+   * - ``vddd_loss_before``
+     - VDDD lost: no SAMPLE before the test frame, or FORCE_P not closed when VDDD falls
+     - at most 0 count
+     - 0
+     - 0 count
+     - tt
+     - transistors, schematic
+     - met
+   * - ``vddd_loss_after``
+     - VDDD lost: first SAMPLE after the return not a whole half period, or FORCE_P closed with it
+     - at most 0 count
+     - 0
+     - 0 count
+     - tt
+     - transistors, schematic
+     - met
+   * - ``vddd_late_hold``
+     - VDDD 1 ms after VDD: shifter outputs or switches other than HOLD's before VDDD arrives
+     - at most 0 count
+     - 0
+     - 0 count
+     - tt
+     - transistors, schematic
+     - met
+   * - ``vddd_late_start``
+     - VDDD 1 ms after VDD: cycles from VDDD at 1.08 V to the first SAMPLE
+     - at most 2 cycles
+     - 1.229
+     - 1.253 cycles
+     - fast_hot
+     - transistors, schematic
+     - met
+   * - ``vddd_late_after``
+     - VDDD 1 ms after VDD: SAMPLE not every cycle after the start, or not a whole half period
+     - at most 0 count
+     - 0
+     - 0 count
+     - tt
+     - transistors, schematic
+     - met
+   * - ``loop_coefficient``
+     - Loop coefficient a of the model at x = 0.25, from the capacitors and OTA1's settling in SAMPLE
+     - at least 0.18, at most 0.36
+     - 0.2669
+     - 0.2427
+     - slow_cold
+     - model against transistors, extracted sampler, other blocks schematic
+     - met
+   * - ``current_stretch``
+     - Supply current, stretch goal
+     - at most 8 uA
+     - 5.92
+     - 5.92 uA
+     - tt
+     - transistors, extracted sampler, other blocks schematic
+     - met (stretch)
+   * - ``noise_stretch``
+     - Output noise density at 10 Hz, stretch goal; model
+     - at most 4 uV/rtHz
+     - 1.358
+     - 1.443 uV/rtHz
+     - fast_hot
+     - estimate from .noise of the blocks, extracted sampler, other blocks schematic
+     - met (stretch)
+
 .. end of characteristics
 
 Typical performance
@@ -202,6 +569,55 @@ A host chip that shares VCM with other circuits sees these dips once per test fr
 none of this size in normal operation.
 
 .. generated: reference load, by tools/datasheet.py, do not edit
+
+VCM as the selftest bench records it behind a 1 kOhm source, over the last whole test frame of each run: the charge that the frame draws, VCM's lowest point, and the time for which VCM is more than 10 mV below its level before TEST.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - POL
+     - VCM before TEST (V)
+     - Lowest (V)
+     - Charge a frame (pC)
+     - Time down (us)
+   * - tt
+     - 0
+     - 1.650
+     - 1.465
+     - 23.0
+     - 0.45
+   * - tt
+     - 1
+     - 1.650
+     - 1.465
+     - 23.0
+     - 0.45
+   * - slow_cold
+     - 0
+     - 1.500
+     - 1.346
+     - 21.3
+     - 0.47
+   * - slow_cold
+     - 1
+     - 1.500
+     - 1.346
+     - 21.2
+     - 0.47
+   * - fast_hot
+     - 0
+     - 1.800
+     - 1.588
+     - 24.6
+     - 0.43
+   * - fast_hot
+     - 1
+     - 1.800
+     - 1.588
+     - 24.6
+     - 0.42
+
 .. end of reference load
 
 The loop recovers within the HOLD that follows, so the held Vm is not affected, but a VCM
@@ -230,6 +646,41 @@ shifted value by a quarter of the remaining distance each frame.
    (interpolate between the rows, since the shift scales with VDD squared).
 
 .. generated: self-test window, by tools/datasheet.py, do not edit
+
+Computed from the sensor model by ``watcap.measure.predict_selftest_shift`` for the nominal frame, with the pass window of ±15% of the ``selftest`` row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD (V)
+     - POL
+     - Predicted shift (mV)
+     - Pass window (mV)
+   * - 3.0
+     - 0
+     - -14.18
+     - -16.31 to -12.06
+   * - 3.0
+     - 1
+     - +14.18
+     - +12.06 to +16.31
+   * - 3.3
+     - 0
+     - -17.27
+     - -19.86 to -14.68
+   * - 3.3
+     - 1
+     - +17.27
+     - +14.68 to +19.86
+   * - 3.6
+     - 0
+     - -20.69
+     - -23.79 to -17.59
+   * - 3.6
+     - 1
+     - +20.69
+     - +17.59 to +23.79
+
 .. end of self-test window
 
 A proof mass that cannot move gives no shift in either polarity, and a spring or a gap

@@ -20,7 +20,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from readme_results import limit_text, netlist_of, pending_rows, rows_of, values_of  # noqa: E402
+from readme_results import limit_text, netlist_of, pending_rows, rows_of, spec_items, values_of  # noqa: E402
 from watcap import measure  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -65,10 +65,10 @@ def rst_table(header, rows):
 def worst_of(item):
     """Worst figure and where it was found, from the text of a spec item."""
     text = item.get("text", "")
-    match = re.match(r"([-+0-9.eE]+) ([^ (]*) \([^)]*\) at ([^;]+)", text)
+    match = re.match(r"([-+0-9.eE]+) ?([^ (]*) \([^)]*\) at ([^;]+)", text)
     if not match:
         return text.split("; see ")[0], ""
-    return f"{float(match.group(1)):.4g} {match.group(2)}", match.group(3)
+    return f"{float(match.group(1)):.4g} {match.group(2)}".strip(), match.group(3)
 
 
 def typical(values):
@@ -85,20 +85,19 @@ def source_of(run, figure):
     bench = figure.split(".")[0]
     netlist = netlist_of(run, figure)
     if bench in SOURCES:
-        return SOURCES[bench] + (f", {netlist}" if netlist != "no netlist" else "")
+        return SOURCES[bench] + (f", {netlist}" if netlist not in ("no netlist", "no transistors") else "")
     return "transistors, " + netlist
 
 
 def characteristics(run, config, label):
     report = json.loads((run / "report.json").read_text())
-    items = report.get("checks", {}).get("spec", {}).get("items")
-    if not items:
+    if not report.get("checks", {}).get("spec", {}).get("items"):
         raise SystemExit(f"error: {run}/report.json has no spec items")
     values = values_of(run / "spec" / "values.csv")
     rows = rows_of(config)
     still_open = pending_rows()
     table = []
-    for item in items:
+    for item in spec_items(report):
         row = rows.get(item["name"], {})
         worst, where = worst_of(item)
         status = "met" if item["status"] == "pass" else "not met"

@@ -10,6 +10,7 @@ import argparse
 import csv
 import datetime
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -60,9 +61,17 @@ def cell(values, corner):
     return f"{min(numbers):.6g} to {max(numbers):.6g}"
 
 
+def logic_benches(config="signoff/watcap.toml"):
+    """Command benches that simulate no transistor corner, by the reason that they give."""
+    data = tomllib.loads(Path(config).read_text())
+    return {bench["name"]: bench["no_corners"] for bench in data.get("bench", []) if "no_corners" in bench}
+
+
 def netlist_of(run, figure):
     """Which netlist the row's bench simulated: signoff writes the cells of each run into cells.spice."""
     bench = figure.split(".")[0]
+    if bench in logic_benches():
+        return "no transistors"
     cells = list((run / "spec" / bench).glob("*/cells.spice")) if bench else []
     if not cells:
         return "no netlist"
@@ -96,6 +105,19 @@ def other_runs(folders, skip=()):
     return lines
 
 
+def spec_items(report):
+    """The spec check's items, and its stretch rows, which signoff reports as notes."""
+    spec = report["checks"]["spec"]
+    items = [dict(item) for item in spec["items"]]
+    for note in spec.get("notes", []):
+        match = re.match(r"stretch row (\S+), ([^:]+): (.*)$", note)
+        if match:
+            status = "pass" if match.group(2).startswith("met") else "fail"
+            items.append({"name": match.group(1), "status": status, "text": match.group(3),
+                          "stretch": True})
+    return items
+
+
 def table(run, report, values, rows, stamp):
     spec = report["checks"]["spec"]
     lines = [BEGIN, "",
@@ -106,7 +128,7 @@ def table(run, report, values, rows, stamp):
              "| Row | Limit | Worst (sign-off) | tt | slow_cold | fast_hot | Netlist | Status |",
              "|---|---|---|---|---|---|---|---|"]
     still_open = pending_rows()
-    for item in spec["items"]:
+    for item in spec_items(report):
         name = item["name"]
         row = rows.get(name, {})
         found = values.get(name, {})
@@ -116,7 +138,8 @@ def table(run, report, values, rows, stamp):
         about = row.get("about", "").replace("|", "\\|")
         lines.append(f"| `{name}`: {about} | {limit_text(row)} | {worst} | {cell(found, 'tt')} | "
                      f"{cell(found, 'slow_cold')} | {cell(found, 'fast_hot')} | {netlist_of(run, row.get('figure', ''))} | "
-                     f"{item['status'] + (', pending' if name in still_open and item['status'] != 'pass' else '')} |")
+                     f"{item['status'] + (', pending' if name in still_open and item['status'] != 'pass' else '')}"
+                     f"{' (stretch, gates nothing)' if item.get('stretch') else ''} |")
     return lines
 
 
