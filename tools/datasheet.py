@@ -264,6 +264,17 @@ def selftest_window(limits_row):
         ["VDD (V)", "POL", "Predicted shift (mV)", "Pass window (mV)"], rows)
 
 
+def plot_sources(run, model, label):
+    """Which runs the plots come from: the model's record page names its own commit."""
+    page = Path("doc/model.rst").read_text()
+    match = re.search(r"The runs are of ([0-9-]+), at commit ([^.]+)\.", page)
+    if not match:
+        raise SystemExit("error: doc/model.rst names no run")
+    return [f"The transistor records and the noise terms below are from {label}. The model's "
+            f"records are those of ``make model-records`` of {match.group(1)} at commit "
+            f"{match.group(2)} (``{model}``)."]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default="build/signoff/watcap", help="the sign-off run's folder")
@@ -286,6 +297,7 @@ def main(argv=None):
     text = replace_block(text, "characteristics", characteristics(run, args.config, args.label))
     text = replace_block(text, "reference load", reference_load(run))
     text = replace_block(text, "self-test window", selftest_window(rows.get("selftest", {})))
+    text = replace_block(text, "plot sources", plot_sources(run, model, args.label))
     Path(args.datasheet).write_text(text)
 
     settling_plot(run, model, out, plt)
