@@ -195,18 +195,9 @@ def transfer_plot(model, out, plt):
     figure.savefig(out / "transfer.png", dpi=90)
 
 
-def printed_figures(path):
-    figures = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
 def noise_plot(run, out, plt):
     log = run / "spec" / "noise" / "tt" / "command.log"
-    figures = printed_figures(log)
+    figures = measure.read_figures(log)
     missing = [name for name in NOISE_TERMS + ("vn_uv_rthz",) if name not in figures]
     if missing:
         raise SystemExit(f"error: {log} lacks {', '.join(missing)}")

@@ -9,6 +9,7 @@ the text between the two marker lines of README.md. Nothing in the table is type
 import argparse
 import csv
 import datetime
+import functools
 import json
 import re
 import sys
@@ -61,6 +62,7 @@ def cell(values, corner):
     return f"{min(numbers):.6g} to {max(numbers):.6g}"
 
 
+@functools.cache
 def logic_benches(config="signoff/watcap.toml"):
     """Command benches that simulate no transistor corner, by the reason that they give."""
     data = tomllib.loads(Path(config).read_text())

@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -691,6 +692,19 @@ def format_figures(figures):
         text = str(value) if isinstance(value, int) else f"{value:.6g}"
         lines.append(f"{name} = {text}")
     return "\n".join(lines)
+
+
+def read_figures(log):
+    """The numeric "name = value" lines of a bench's log, as format_figures writes them."""
+    figures = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = re.match(r"^([a-z0-9_]+) = (\S+)$", line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures
 
 
 def main(argv=None):

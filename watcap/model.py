@@ -675,18 +675,6 @@ PARAMETER_ROWS = (
 )
 
 
-def read_figures(log):
-    figures = {}
-    for line in Path(log).read_text(errors="replace").splitlines():
-        match = re.match(r"^([a-z0-9_]+) = (\S+)$", line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures
-
-
 def read_csv(path):
     lines = Path(path).read_text().splitlines()
     return [[float(value) for value in line.split(",")] for line in lines[1:] if line.strip()]
@@ -730,7 +718,7 @@ def report(runs, csv_folder, page, command, netlist, date):
         if not log.is_file():
             failures[corner] = "not run"
             continue
-        found = read_figures(log)
+        found = measure.read_figures(log)
         if "vm_diff_mv" not in found:
             failures[corner] = last_error(log)
             continue

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from watcap.measure import MeasureError, environment
+
 BOLTZMANN = 1.380649e-23
 PERIOD = 31.25e-6
 F_OUT = 10.0
@@ -271,13 +273,9 @@ class Corner:
 
 
 def corner_from_environment():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-               if not os.environ.get(name)]
-    if missing:
-        raise NoiseError(f"not set: {', '.join(missing)}")
-    return Corner(os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_VDD"]),
-                  float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
-                  Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+    return Corner(os.environ.get("SIGNOFF_CORNER", "?"), environment("SIGNOFF_VDD"),
+                  environment("SIGNOFF_TEMP"), Path(environment("SIGNOFF_HEADER", str)),
+                  Path(environment("SIGNOFF_NETLIST", str)), Path(environment("SIGNOFF_DIR", str)))
 
 
 def write_spiceinit(folder):
@@ -541,7 +539,7 @@ def main(argv=None):
     try:
         corner = corner_from_environment()
         figures, notes, ok = estimate(corner)
-    except (NoiseError, OSError) as error:
+    except (NoiseError, MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
