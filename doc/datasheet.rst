@@ -106,7 +106,7 @@ model row compares the real-number loop model with the transistors.
 
 .. generated: characteristics, by tools/datasheet.py, do not edit
 
-From the CI run (``.ci/run`` in a fresh clone with an empty HOME) of 2026-12-21 at commit 9e26475, ``signoff run signoff/watcap.toml`` (report written 2026-12-21), verdict PASS. The typical value is the one at tt (a range where the row is swept), the worst is the sign-off's worst over tt, slow_cold and fast_hot with the corner where it was found.
+From the CI run (``.ci/run`` in a fresh clone with an empty HOME) of 2026-12-21 at commit 87b955b, ``signoff run signoff/watcap.toml`` (report written 2026-12-21), verdict PASS. The typical value is the one at tt (a range where the row is swept), the worst is the sign-off's worst over tt, slow_cold and fast_hot with the corner where it was found.
 
 .. list-table::
    :header-rows: 1
@@ -479,7 +479,7 @@ Typical performance
 
 .. generated: plot sources, by tools/datasheet.py, do not edit
 
-The transistor records and the noise terms below are from the CI run (``.ci/run`` in a fresh clone with an empty HOME) of 2026-12-21 at commit 9e26475, ``signoff run signoff/watcap.toml``. The model's records are those of ``make model-records`` of 2026-12-21 at commit 7fa230f (``build/model``).
+The transistor records and the noise terms below are from the CI run (``.ci/run`` in a fresh clone with an empty HOME) of 2026-12-21 at commit 87b955b, ``signoff run signoff/watcap.toml``. The model's records are those of ``make model-records`` of 2026-12-21 at commit 7fa230f (``build/model``).
 
 .. end of plot sources
 
