@@ -1,5 +1,4 @@
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -107,35 +106,6 @@ def test_parse_figures_refuses_missing_and_nonfinite():
         noise.parse_figures("a = nan\n", ["a"])
     with pytest.raises(NoiseError, match="unreadable"):
         noise.parse_figures("a = 1.5x\n", ["a"])
-
-
-def fake_run(returncode, stdout):
-    def run(*args, **kwargs):
-        return subprocess.CompletedProcess(args, returncode, stdout, "")
-    return run
-
-
-@pytest.mark.parametrize("returncode, stdout", [
-    (1, "x = 1\n"),
-    (0, "Error: unknown subckt: sampler\n"),
-    (0, "doAnalyses: TRAN:  Timestep too small\n"),
-    (0, "ngspice.c: simulation(s) aborted\n"),
-])
-def test_failed_simulation_is_refused(tmp_path, monkeypatch, returncode, stdout):
-    monkeypatch.setattr(subprocess, "run", fake_run(returncode, stdout))
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.end\n")
-    with pytest.raises(NoiseError):
-        noise.run_ngspice(deck, tmp_path)
-
-
-def test_fallen_back_operating_point_is_refused(tmp_path, monkeypatch):
-    monkeypatch.setattr(subprocess, "run", fake_run(0, "Warning: source stepping failed\nx = 1\n"))
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.end\n")
-    assert "x = 1" in noise.run_ngspice(deck, tmp_path)
-    with pytest.raises(NoiseError):
-        noise.run_ngspice(deck, tmp_path, operating_point=True)
 
 
 def raw_text(names, rows):
@@ -258,6 +228,10 @@ def test_terms_of_flat_spectra():
     expected = densities["ota2_read"] * noise.LOOP_A * noise.loop_transfer()
     assert densities["ota2_electrodes"] == pytest.approx(expected, rel=1e-9)
     assert densities["ktc_c4"] * 1e6 == pytest.approx(0.23, abs=0.01)
+    read, update = noise.tester_noise(hold, variances)
+    assert read == pytest.approx(white * math.sqrt(bandwidth), rel=1e-3)
+    assert update ** 2 == pytest.approx(sum(variances.values()), rel=1e-12)
+    assert update ** 2 > variances["ktc_c4"] + variances["unassigned"]
 
 
 def test_switch_noise_replaced_by_its_scale():

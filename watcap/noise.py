@@ -4,13 +4,13 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from watcap import spice
 from watcap.measure import MeasureError, environment
 
 BOLTZMANN = 1.380649e-23
@@ -40,7 +40,6 @@ VO = 1.0
 OP_BOUND = 0.05
 SWITCH_FACTOR = 1.5
 NOISE_SWEEP = "dec 20 0.1 1g"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 SWITCH_GATES = {"r", "rb", "m", "mb", "mc", "mcb"}
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "noise"
 
@@ -165,22 +164,6 @@ def read_raw(path):
     return columns
 
 
-def run_ngspice(deck, folder, operating_point=False):
-    """Run one deck in batch mode; any error or a non-zero exit fails the bench. With
-    operating_point, an operating point that fell back to a transient one fails too."""
-    log = deck.with_suffix(".log")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)
-              or "simulation(s) aborted" in line.lower() or "timestep too small" in line.lower()
-              or operating_point and "source stepping failed" in line.lower()]
-    if result.returncode != 0 or errors:
-        reason = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise NoiseError(f"{deck.name}: {reason} (see {log})")
-    return text
-
-
 # the circuit
 
 def switch_devices(netlist_text):
@@ -278,22 +261,9 @@ def corner_from_environment():
                   Path(environment("SIGNOFF_NETLIST", str)), Path(environment("SIGNOFF_DIR", str)))
 
 
-def write_spiceinit(folder):
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {models / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def fill(template, corner, **fields):
-    text = (BENCH / template).read_text()
-    fields = {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": BENCH.parent.parent, **fields}
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z]+@", text)
-    if left:
-        raise NoiseError(f"{template}: unfilled {', '.join(left)}")
-    return text
+    values = {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": spice.ROOT, **fields}
+    return spice.fill(BENCH / template, values)
 
 
 # device check
@@ -318,9 +288,8 @@ def device_check(corner):
         runs += [f"noise v({node}) I{node} lin 1 100k 100k",
                  f"let onoise = onoise_spectrum", f"let inoise = inoise_spectrum",
                  f'echo "{name}_onoise = $&onoise"', f'echo "{name}_inoise = $&inoise"']
-    deck = corner.folder / "devices.sp"
-    deck.write_text(fill("devices.sp", corner, SOURCES=sources, RUNS="\n".join(runs)))
-    text = run_ngspice(deck, corner.folder)
+    text = spice.run(corner.folder, "devices.sp",
+                     fill("devices.sp", corner, SOURCES=sources, RUNS="\n".join(runs)))
     names = [f"{name}_{kind}" for name in DEVICE_CHECKS for kind in ("onoise", "inoise")]
     figures = parse_figures(text, names)
     ratios = {}
@@ -355,12 +324,12 @@ def phase_run(corner, phase):
     for number, (name, output) in enumerate(setting["outputs"]):
         analyses += [f"noise {output} Vcm {NOISE_SWEEP} 1",
                      f"setplot noise{2 * number + 1}", f"write {name}.raw", "setplot const"]
-    deck = corner.folder / f"{phase}.sp"
-    deck.write_text(fill("phase.sp", corner, PHASE=phase.upper(),
-                         R=setting["R"], A=setting["A"], B=setting["B"], EO=setting["EO"], ER=setting["ER"],
-                         DCPATH="\n".join(setting["dcpath"]), OPPRINT="\n".join(printing),
-                         NOISE="\n".join(analyses)))
-    text = run_ngspice(deck, corner.folder, operating_point=True)
+    text = fill("phase.sp", corner, PHASE=phase.upper(),
+                R=setting["R"], A=setting["A"], B=setting["B"], EO=setting["EO"], ER=setting["ER"],
+                DCPATH="\n".join(setting["dcpath"]), OPPRINT="\n".join(printing),
+                NOISE="\n".join(analyses))
+    text = spice.run(corner.folder, f"{phase}.sp", text, operating_point=True,
+                     outputs=[f"{name}.raw" for name, _ in setting["outputs"]])
     op = parse_figures(text, [f"{phase}_op_{node}" for node in OP_NODES])
     raws = {name: read_raw(corner.folder / f"{name}.raw") for name, _ in setting["outputs"]}
     return {key.split("_op_")[1]: value for key, value in op.items()}, raws
@@ -392,9 +361,8 @@ def transient_run(corner, kick=KICK_FC):
     for name, (expression, time) in TRANSIENT_READS.items():
         measures += [f"meas tran tr_{name} find {expression} at={time:.6e}",
                      f'echo "tran_{name} = $&tr_{name}"']
-    deck = corner.folder / f"transient_kick{kick}.sp"
-    deck.write_text(fill("transient.sp", corner, KICK=kick, MEASURES="\n".join(measures)))
-    text = run_ngspice(deck, corner.folder)
+    text = spice.run(corner.folder, f"transient_kick{kick}.sp",
+                     fill("transient.sp", corner, KICK=kick, MEASURES="\n".join(measures)))
     figures = parse_figures(text, [f"tran_{name}" for name in TRANSIENT_READS])
     return {name[5:]: value for name, value in figures.items()}
 
@@ -415,6 +383,12 @@ def residue_fraction(kicked, plain):
 
 
 # the estimate
+
+def read_variance(hold):
+    """White noise of VOUT in HOLD, which a single read of the output carries."""
+    vout = hold["hold_vout"]
+    return integrate(vout.frequency, vout.psd(["ota2", "bias"], white_only=True))
+
 
 def terms(corner, hold, sample, residue, electrode_scale=(1.0, 1.0)):
     """Every term as a variance of Vm's per-cycle error, except ota2_offset, a density.
@@ -439,7 +413,7 @@ def terms(corner, hold, sample, residue, electrode_scale=(1.0, 1.0)):
                                         weight_hold)
     references += integrate(cf.frequency, cf.psd(["reference"]) + sampled_scale * cf.psd(["electrode"]),
                             weight_sample)
-    vout_white = integrate(vout.frequency, vout.psd(["ota2", "bias"], white_only=True))
+    vout_white = read_variance(hold)
     # OTA2's noise moves PM through the bridge before S4a opens
     coupled = to_vm ** 2 * integrate(v1.frequency, v1.psd(["ota2"]), weight_hold)
     offset_psd = np.interp(math.log(F_OUT), np.log(vout.frequency), vout.psd(["ota2", "bias"]))
@@ -466,6 +440,12 @@ def terms(corner, hold, sample, residue, electrode_scale=(1.0, 1.0)):
     return densities, variances
 
 
+def tester_noise(hold, variances):
+    """rms noise of one read of VOUT, and of the loop's error a update, which a tester
+    reading the self-test shift sees."""
+    return math.sqrt(read_variance(hold)), math.sqrt(sum(variances.values()))
+
+
 def op_check(hold_op, sample_op, transient):
     rows = []
     for phase, op in (("hold", hold_op), ("sample", sample_op)):
@@ -477,7 +457,6 @@ def op_check(hold_op, sample_op, transient):
 
 def estimate(corner):
     corner.folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(corner.folder)
     netlist_text = corner.netlist.read_text()
     switches = switch_devices(netlist_text)
     if not switches:
@@ -517,9 +496,12 @@ def estimate(corner):
         figures[f"tran_{name}_v"] = tran
     figures["op_error_mv"] = worst * 1e3
 
-    densities, _ = terms(corner, hold_spectra, sample_spectra, residue, (held_scale, sampled_scale))
+    densities, variances = terms(corner, hold_spectra, sample_spectra, residue, (held_scale, sampled_scale))
     for name, density in densities.items():
         figures[name] = density * 1e6
+    read, update = tester_noise(hold_spectra, variances)
+    figures["read_noise_uv"] = read * 1e6
+    figures["update_noise_uv"] = update * 1e6
     figures["vn_uv_rthz"] = math.sqrt(sum(density ** 2 for density in densities.values())) * 1e6
     figures["mechanical"] = mechanical_density(corner.temp) * 1e6
     figures["loop_transfer"] = loop_transfer()
