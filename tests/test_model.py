@@ -1,4 +1,5 @@
-import shutil
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -137,31 +138,7 @@ def test_missing_capacitor_or_cell_is_refused():
         model.subcircuit(NETLIST, "integrator")
 
 
-def test_template_refuses_a_key_without_value(tmp_path):
-    template = tmp_path / "deck.sp"
-    template.write_text("title\n.include @HEADER@\n.tran @STOP@\n")
-    assert ".include h.spice" in model.fill(template, {"HEADER": "h.spice", "STOP": 1})
-    with pytest.raises(MeasureError, match="STOP"):
-        model.fill(template, {"HEADER": "h.spice"})
-
-
-# failed simulations
-
-@pytest.mark.parametrize("text, status", [
-    ("doAnalyses: TRAN:  Timestep too small\nsimulation(s) aborted\n", 0),
-    ("Error: unknown subckt: x1 a b bias\n", 1),
-    ("all went well\n", 1),
-])
-def test_failed_simulation_is_refused(tmp_path, text, status):
-    with pytest.raises(MeasureError):
-        model.check_spice_log(text, status, tmp_path / "run.log")
-
-
-def test_clean_simulation_passes(tmp_path):
-    text = "Total analysis time (seconds) = 12.5\n"
-    assert model.check_spice_log(text, 0, tmp_path / "run.log") == text
-    assert model.cpu_seconds(text) == pytest.approx(12.5)
-
+# printed values and tables
 
 def test_printed_value_must_be_there_and_numeric():
     assert model.printed("c3 = 5.0076E-12\n", "c3") == pytest.approx(5.0076e-12)
@@ -202,6 +179,14 @@ def test_frozen_whole_loop_is_refused():
         model.loop_figures(record, 0.02)
 
 
+def test_whole_loop_with_a_drifting_tail_is_refused():
+    levels = loop_levels(0.27, 0.2496)
+    # the last four updates each move 20 uV away from the limit
+    levels[-4:] = [level + 20e-6 * (index + 1) for index, level in enumerate(levels[-4:])]
+    with pytest.raises(MeasureError, match="last 4 held values"):
+        model.loop_figures(waves.offset_record(0, levels=levels), 0.02)
+
+
 def test_whole_loop_started_at_its_answer_is_refused():
     record = waves.offset_record(0, levels=loop_levels(0.2502, 0.25))
     with pytest.raises(MeasureError):
@@ -228,10 +213,6 @@ def test_model_settled_refuses_a_moving_or_frozen_run():
         model.model_settled({"vm": np.full(10, 0.27)})
 
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not found")
-
-
-@needs_icarus
 def test_model_in_icarus_updates_by_the_equation(tmp_path):
     p = parameters()
     reads = model.run_model(tmp_path, p, vm_start=0.27, x_start=0.25, cycles=12)
@@ -242,14 +223,12 @@ def test_model_in_icarus_updates_by_the_equation(tmp_path):
     assert vm[3] == pytest.approx((1 - p.leak) * vm[2] + p.a * (0.25 - vm[2]) + p.e, rel=1e-9)
 
 
-@needs_icarus
 def test_model_in_icarus_settles_at_the_fixed_point(tmp_path):
     p = parameters()
     reads = model.run_model(tmp_path, p, vm_start=0.27, x_start=0.25)
     assert model.model_settled(reads) == pytest.approx(model.settled_vm(p), abs=1e-9)
 
 
-@needs_icarus
 def test_model_coefficient_scales_with_the_bridge(tmp_path):
     p = parameters()
     reads = model.run_model(tmp_path, p, vm_start=0.0, x_start=-0.25, cycles=6)
@@ -259,7 +238,6 @@ def test_model_coefficient_scales_with_the_bridge(tmp_path):
     assert reads["vm"][2] == pytest.approx(p.e, rel=1e-6)
 
 
-@needs_icarus
 def test_step_record_counts_the_model_settling(tmp_path):
     p = parameters()
     rows = model.step_record(tmp_path, p)
@@ -274,7 +252,6 @@ def test_step_record_counts_the_model_settling(tmp_path):
     assert abs(model.settling_cycles(rows) - expected) <= 1
 
 
-@needs_icarus
 def test_transfer_record_error_is_the_fixed_point(tmp_path):
     p = parameters()
     rows = model.transfer_record(tmp_path, p)
@@ -285,7 +262,6 @@ def test_transfer_record_error_is_the_fixed_point(tmp_path):
     assert middle[2] == pytest.approx(p.e / (p.a_rest() + p.leak), rel=1e-6)
 
 
-@needs_icarus
 @pytest.mark.parametrize("pol, sign", [(1, 1), (0, -1)])
 def test_self_test_pull_follows_the_force_request(tmp_path, pol, sign):
     p = parameters()
@@ -295,3 +271,22 @@ def test_self_test_pull_follows_the_force_request(tmp_path, pol, sign):
     # one update a frame of eight periods, so the pull shows at the end only
     assert reads["vm"][-1] - settled == pytest.approx(sign * 0.018 * p.a_rest() / (p.a_rest() + p.leak),
                                                        rel=1e-3)
+
+
+def coefficient_row():
+    config = tomllib.loads((Path(model.ROOT) / "signoff" / "watcap.toml").read_text())
+    return next(row for row in config["spec"] if row["name"] == "loop_coefficient")
+
+
+def test_lowest_loop_coefficient_settles_in_24_cycles(tmp_path):
+    lowest = coefficient_row()["min"]
+
+    def cycles(a):
+        p = model.Parameters(a=a, leak=0.0, e=0.0, c3=5e-12, c4=2.59e-12, cf=20e-12,
+                             bridge=model.bridge_sum(0.25), settling=1.0, ota2_offset=0.0,
+                             ota2_gain=1e6, a_block=a, e_offset=0.0, e_injection=0.0)
+        return model.settling_cycles(model.step_record(tmp_path / f"a{a}", p))
+
+    assert cycles(lowest) == 24
+    assert cycles(lowest - 0.002) == 25
+    assert cycles(2 * lowest) < 24

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import resource
 import subprocess
@@ -11,12 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from watcap import measure
+from watcap import measure, spice
 from watcap.measure import MeasureError, environment
+from watcap.spice import fill
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = spice.ROOT
 DECKS = ROOT / "benches" / "model"
-SEQUENCER_DECK = ROOT / "benches" / "sequencer_cosim.spice"
 RTL = [ROOT / "rtl" / name for name in ("loop_model_top.sv", "loop_model.sv", "sequencer.sv")]
 
 C0 = 4.83e-12
@@ -30,6 +29,8 @@ LOOP_START = 0.02
 LOOP_CYCLES = 14
 LOOP_FIT_FIRST = 2
 LOOP_MIN_TRAVEL = 0.01
+LOOP_TAIL = 4
+LOOP_TAIL_BAND = 5e-6
 
 # block run: held Vm this far either side of balance, two updates each
 PROBE = 0.05
@@ -84,76 +85,6 @@ class Corner:
                 raise MeasureError(f"{path}: file not found")
         return cls(environment("SIGNOFF_CORNER", str), environment("SIGNOFF_VDD"), header, netlist,
                    directory)
-
-
-def fill(template, values):
-    """Replace each @KEY@ of a deck template, refusing a key that has no value."""
-    text = Path(template).read_text()
-
-    def value(match):
-        key = match.group(1)
-        if key not in values:
-            raise MeasureError(f"{template}: no value for @{key}@")
-        return str(values[key])
-
-    return re.sub(r"@([A-Z_]+)@", value, text)
-
-
-def spice_environment():
-    environment = dict(os.environ)
-    environment["PDK"] = "ihp-sg13g2"
-    return environment
-
-
-def prepare(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not init.is_file():
-        raise MeasureError(f"{init}: file not found")
-    (folder / ".spiceinit").write_text(init.read_text())
-
-
-# An ngspice run that ends with one of these has not simulated what the deck asked for,
-# whatever its exit code.
-SPICE_FAILURES = ("timestep too small", "simulation(s) aborted", "no such vector",
-                  "cannot open", "could not find", "unknown subckt", "fatal", "doAnalyses:")
-
-
-def start_ngspice(folder, name, text):
-    prepare(folder)
-    deck = folder / name
-    deck.write_text(text)
-    log = open(folder / (deck.stem + ".log"), "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                               stderr=subprocess.STDOUT, env=spice_environment())
-    return process, log
-
-
-def finish_ngspice(folder, name, job):
-    process, log = job
-    status = process.wait()
-    log.close()
-    path = folder / (Path(name).stem + ".log")
-    return check_spice_log(path.read_text(errors="replace"), status, path)
-
-
-def check_spice_log(text, status, path):
-    lowered = text.lower()
-    for failure in SPICE_FAILURES:
-        if failure in lowered:
-            raise MeasureError(f"{path}: ngspice reports '{failure}'")
-    if status != 0:
-        raise MeasureError(f"{path}: ngspice exited with {status}")
-    return text
-
-
-def ngspice(folder, name, text):
-    return finish_ngspice(folder, name, start_ngspice(folder, name, text))
-
-
-def cpu_seconds(log):
-    match = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
-    return float(match.group(1)) if match else float("nan")
 
 
 def printed(text, name):
@@ -243,7 +174,7 @@ def capacitor_deck(corner):
 
 
 def measure_capacitors(corner):
-    text = ngspice(corner.directory / "capacitors", "capacitors.sp", capacitor_deck(corner))
+    text = spice.run(corner.directory / "capacitors", "capacitors.sp", capacitor_deck(corner))
     values = {}
     for name in CAPACITORS:
         value = printed(text, name)
@@ -260,7 +191,7 @@ def ota2_sweep(corner, folder, start, stop, step):
     text = fill(DECKS / "ota2_dc.sp", {"HEADER": corner.header, "NETLIST": corner.netlist,
                                        "START": f"{start:.9g}", "STOP": f"{stop:.9g}",
                                        "STEP": f"{step:.9g}"})
-    ngspice(folder, "ota2_dc.sp", text)
+    spice.run(folder, "ota2_dc.sp", text, outputs=["ota2_dc.dat"])
     table = read_table(folder / "ota2_dc.dat", 3)
     return table[:, 1], table[:, 2]
 
@@ -354,7 +285,8 @@ def run_updates(corner, x=X):
     updates = []
     for label, sign in (("above", 1), ("below", -1)):
         folder = corner.directory / f"update_{label}"
-        ngspice(folder, "update.sp", update_deck(corner, x * VO + sign * PROBE, x))
+        spice.run(folder, "update.sp", update_deck(corner, x * VO + sign * PROBE, x),
+                  outputs=["update.dat"])
         updates.append(read_update(folder / "update.dat"))
     return updates
 
@@ -447,24 +379,13 @@ def settled_vm(parameters, x=X, vo=VO):
 
 # whole loop on transistors
 
-def sequencer_copy(folder):
-    text = SEQUENCER_DECK.read_text().replace("$ROOT", str(ROOT))
-    vvp = ROOT / "build" / "rtl" / "sequencer.vvp"
-    if not vvp.is_file():
-        raise MeasureError(f"{vvp}: file not found (run make rtl)")
-    path = folder / "sequencer_cosim.spice"
-    path.write_text(text)
-    return path
-
-
 def start_loop(corner, cycles=LOOP_CYCLES, start=LOOP_START, x=X):
     folder = corner.directory / "loop"
-    prepare(folder)
+    spice.sequencer_include(folder)
     text = fill(DECKS / "loop.sp", {
         "HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT,
-        "SEQUENCER": sequencer_copy(folder), "VSTART": f"{x * VO + start:.6g}",
-        "STOP": f"{cycles * PERIOD:.9g}"})
-    return folder, start_ngspice(folder, "loop.sp", text)
+        "VSTART": f"{x * VO + start:.6g}", "STOP": f"{cycles * PERIOD:.9g}"})
+    return folder, spice.start(folder, "loop.sp", text, outputs=["loop.dat"])
 
 
 def loop_figures(wave, start, x=X, vo=VO):
@@ -478,8 +399,16 @@ def loop_figures(wave, start, x=X, vo=VO):
     if abs(distance) < 0.5 * abs(start):
         raise MeasureError(f"the whole loop starts {1e3 * distance:.3g} mV from its limit, "
                            f"about {1e3 * start:.3g} mV expected")
+    # the fit is ruled by the first updates, so the last ones are held to it on their own
+    fitted = held[LOOP_FIT_FIRST:]
+    curve = fit.limit + fit.distance * fit.ratio ** np.arange(fitted.size)
+    tail = float(np.sqrt(np.mean((fitted - curve)[-LOOP_TAIL:] ** 2)))
+    if tail > LOOP_TAIL_BAND:
+        raise MeasureError(f"the whole loop's last {LOOP_TAIL} held values depart from its "
+                           f"geometric convergence by {1e6 * tail:.3g} uV rms, at most "
+                           f"{1e6 * LOOP_TAIL_BAND:.3g} uV expected")
     return {"vm": fit.limit, "ratio": fit.ratio, "first": float(held[0]),
-            "last": float(held[-1]), "reads": held.size}
+            "last": float(held[-1]), "reads": held.size, "tail": tail}
 
 
 # loop model in Icarus
@@ -594,36 +523,15 @@ def cpu_used():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run_bench(corner):
-    started = cpu_used()
-    corner.directory.mkdir(parents=True, exist_ok=True)
-
-    # the long whole-loop run beside the block runs, two simulations at a time
-    loop_folder, loop_job = start_loop(corner)
+def block_parameters(corner):
     capacitors = measure_capacitors(corner)
     ota2 = measure_ota2(corner)
     above, below = run_updates(corner)
-    parameters = model_parameters(capacitors, ota2, above, below)
+    return model_parameters(capacitors, ota2, above, below)
 
-    loop_log = finish_ngspice(loop_folder, "loop.sp", loop_job)
-    wave = measure.read_waveform(loop_folder / "loop.dat", measure.WAVE_COLUMNS)
-    transistors = loop_figures(wave, LOOP_START)
 
-    model_folder = corner.directory / "model"
-    reads = run_model(model_folder, parameters, vm_start=X * VO + LOOP_START, x_start=X)
-    vm_model = model_settled(reads)
-
-    transfer = transfer_record(model_folder, parameters)
-    write_csv(corner.directory / "model_transfer.csv", ("x", "vm_v", "error_v"), transfer)
-    step = step_record(model_folder, parameters)
-    write_csv(corner.directory / "model_step.csv", ("cycle", "x", "vm_v"), step)
-
-    p = parameters
-    figures = {
-        "vm_diff_mv": 1e3 * abs(vm_model - transistors["vm"]),
-        "vm_model_mv": 1e3 * vm_model,
-        "vm_transistors_mv": 1e3 * transistors["vm"],
-        "vm_fixed_point_mv": 1e3 * settled_vm(p),
+def parameter_figures(p):
+    return {
         "a": p.a,
         "a_rest": p.a_rest(),
         "a_block": p.a_block,
@@ -638,14 +546,59 @@ def run_bench(corner):
         "ota1_settling": p.settling,
         "ota2_offset_mv": 1e3 * p.ota2_offset,
         "ota2_gain_db": 20 * math.log10(p.ota2_gain),
+        "vm_fixed_point_mv": 1e3 * settled_vm(p),
+    }
+
+
+def run_coefficient(corner):
+    """The block runs alone, for the loop coefficient's row and its fault."""
+    started = cpu_used()
+    corner.directory.mkdir(parents=True, exist_ok=True)
+    figures = parameter_figures(block_parameters(corner))
+    figures["cpu_s"] = cpu_used() - started
+    return figures
+
+
+def run_bench(corner):
+    started = cpu_used()
+    corner.directory.mkdir(parents=True, exist_ok=True)
+
+    # the long whole-loop run beside the block runs, two simulations at a time
+    loop_folder, loop_job = start_loop(corner)
+    try:
+        parameters = block_parameters(corner)
+    except MeasureError:
+        spice.stop(loop_job)
+        raise
+    loop_log = spice.finish(loop_job)
+    wave = measure.read_waveform(loop_folder / "loop.dat", measure.WAVE_COLUMNS)
+    transistors = loop_figures(wave, LOOP_START)
+
+    model_folder = corner.directory / "model"
+    reads = run_model(model_folder, parameters, vm_start=X * VO + LOOP_START, x_start=X)
+    vm_model = model_settled(reads)
+
+    transfer = transfer_record(model_folder, parameters)
+    write_csv(corner.directory / "model_transfer.csv", ("x", "vm_v", "error_v"), transfer)
+    step = step_record(model_folder, parameters)
+    write_csv(corner.directory / "model_step.csv", ("cycle", "x", "vm_v"), step)
+
+    figures = {
+        "vm_diff_mv": 1e3 * abs(vm_model - transistors["vm"]),
+        "vm_model_mv": 1e3 * vm_model,
+        "vm_transistors_mv": 1e3 * transistors["vm"],
+    }
+    figures.update(parameter_figures(parameters))
+    figures.update({
         "loop_ratio": transistors["ratio"],
         "loop_first_mv": 1e3 * transistors["first"],
         "loop_last_mv": 1e3 * transistors["last"],
+        "loop_tail_uv": 1e6 * transistors["tail"],
         "model_cycles_1pct": settling_cycles(step),
         "transfer_error_max_uv": 1e6 * max(abs(row[2]) for row in transfer),
-        "loop_cpu_s": cpu_seconds(loop_log),
+        "loop_cpu_s": spice.cpu_seconds(loop_log),
         "cpu_s": cpu_used() - started,
-    }
+    })
     return figures
 
 
@@ -807,12 +760,16 @@ def main(argv=None):
     records.add_argument("--netlist", default="the sampler as extracted from its layout and "
                          "the other blocks as schematics")
     records.add_argument("--date", help="date of the runs (default: that of their logs)")
+    commands.add_parser("coefficient", help="the block runs alone: a, the leak and e")
     args = parser.parse_args(argv)
     try:
         if args.action == "report":
             report(args.runs, args.csv, args.rst, args.command, args.netlist, args.date)
             return 0
-        figures = run_bench(Corner.from_environment())
+        if args.action == "coefficient":
+            figures = run_coefficient(Corner.from_environment())
+        else:
+            figures = run_bench(Corner.from_environment())
     except MeasureError as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,7 @@ Watcap whole loop at x = +0.25, the transistor side of the model comparison
 .include @NETLIST@
 .include @ROOT@/benches/references.inc
 .include @ROOT@/circuits/watcap.spice
-.include @SEQUENCER@
+.include sequencer_cosim.spice
 .param c0=4.83p
 
 Vtest test_source 0 0
