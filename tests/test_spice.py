@@ -114,8 +114,20 @@ def test_absolute_program_path_with_capitals_is_refused(tmp_path):
     program.symlink_to(spice.SEQUENCER_PROGRAM.resolve())
     text = spice.SEQUENCER.read_text().replace(spice.SEQUENCER_ARGS, f'sim_args=["{program}"]')
     (folder / "sequencer_cosim.spice").write_text(text)
-    with pytest.raises(SpiceError, match="unable to open|mismatched"):
+    with pytest.raises(SpiceError, match="case that ngspice gives it"):
         run_sequencer(folder)
+    assert not (folder / "sequencer.log").exists()
+
+
+def test_programs_found_from_the_run_folder_pass(tmp_path):
+    folder = tmp_path / "Run"
+    spice.sequencer_include(folder)
+    spice.cosim_programs(".include sequencer_cosim.spice\n", folder)
+    model = '.model core d_cosim simulation="ivlng" sim_args=["./sequencer.vvp"]\n'
+    spice.cosim_programs(model, folder)
+    (folder / "Sequencer.vvp").symlink_to(spice.SEQUENCER_PROGRAM.resolve())
+    with pytest.raises(SpiceError, match="run/sequencer.vvp|./sequencer.vvp"):
+        spice.cosim_programs(model.replace("./sequencer.vvp", f"{folder}/Sequencer.vvp"), folder)
 
 
 def test_missing_program_is_refused(tmp_path):

@@ -77,6 +77,27 @@ def sequencer_include(folder, program=SEQUENCER_PROGRAM):
     return path
 
 
+def cosim_programs(text, folder):
+    """Check that every d_cosim program of a deck, and of the files that it includes,
+    is found from the run folder once ngspice has lowered its case.
+
+    ngspice can hang when Icarus finds no program, so the run is refused before it starts.
+    """
+    folder = Path(folder)
+    texts = [text]
+    for name in re.findall(r"^\.include\s+['\"]?([^'\"\s]+)", text, re.IGNORECASE | re.MULTILINE):
+        path = folder / name
+        if path.is_file():
+            texts.append(path.read_text(errors="replace"))
+    for part in texts:
+        for line in re.findall(r"^\s*\.model\s.*\bd_cosim\b.*$", part, re.IGNORECASE | re.MULTILINE):
+            for program in re.findall(r'sim_args\s*=\s*\[\s*"([^"]+)"', line, re.IGNORECASE):
+                if not (folder / program.lower()).is_file():
+                    raise SpiceError(f"d_cosim would look for {program.lower()}, with the case "
+                                     f"that ngspice gives it, and no such file is found from "
+                                     f"{folder}")
+
+
 def check_log(text, status, path, operating_point=False):
     lowered = text.lower()
     for failure in FAILURES:
@@ -109,6 +130,7 @@ def start(folder, name, text, outputs=(), operating_point=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_init(folder)
+    cosim_programs(text, folder)
     deck = folder / name
     deck.write_text(text)
     for output in outputs:
