@@ -621,6 +621,7 @@ PARAMETER_ROWS = (
     ("vm_transistors_mv", "settled Vm, transistors (mV)", "{:.4f}"),
     ("vm_model_mv", "settled Vm, model (mV)", "{:.4f}"),
     ("vm_diff_mv", "difference (mV)", "{:.4f}"),
+    ("loop_tail_uv", "last four held values against their fit, rms (uV)", "{:.3f}"),
     ("model_cycles_1pct", "cycles to 1% after the step from 0 to 0.25", "{:.0f}"),
     ("transfer_error_max_uv", "largest transfer error (uV)", "{:.1f}"),
     ("loop_cpu_s", "CPU time of the whole-loop run (s)", "{:.0f}"),
@@ -709,8 +710,9 @@ def report(runs, csv_folder, page, command, netlist, date):
              "integrator and electrode switches, one either side of balance, and OTA2's offset "
              "and gain from its DC transfer. The whole loop on transistors runs 14 cycles at "
              "x = 0.25 from 20 mV above the answer, and its settled Vm is the limit of the held "
-             "values' geometric convergence. The transfer and step records below are the "
-             "model's.", "",
+             "values' geometric convergence. The ``coefficient`` bench makes the same block "
+             "runs alone for the ``loop_coefficient`` row and its fault. The transfer and step "
+             "records below are the model's.", "",
              "Parameters and agreement", "------------------------", ""]
     lines.append(rst_table(["Figure"] + done,
                            [[label] + [form.format(figures[c][name]) if name in figures[c]
