@@ -164,3 +164,8 @@ model-records: all
 	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j $(JOBS) \
 	  --out $(MODEL_OUT)/runs > $(MODEL_OUT)/runs.log 2>&1 || true
 	$(PYTHON) -m watcap.model report $(MODEL_OUT)/runs --csv $(MODEL_OUT) --rst doc/model.rst
+
+# the tester's self-test procedure on the loop model, as the sign-off runs it
+.PHONY: tester
+tester:
+	$(PYTHON) -m watcap.tester --dir build/tester

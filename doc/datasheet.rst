@@ -638,18 +638,21 @@ periods of every frame, so that the proof mass moves towards the driven electrod
 bridge reads the moved mass at the end of each frame's SAMPLE, and Vm converges to the
 shifted value by a quarter of the remaining distance each frame.
 
-1. Run at least three normal cycles after reset.
-2. Raise TEST with POL low. The first test frame (frame 0) starts at the next rising CLK
-   edge, and each frame lasts 8 periods.
-3. Read the held Vm in the last HOLD of every frame, 0.5 us before CLK falls, 7.5 periods
-   after the frame starts. The read of frame 0 comes before the first test update and is
-   the value at rest (Vm0).
-4. The remaining shift shrinks by about 0.75 from frame to frame, so fit
-   Vm(j) = Vinf + d·r^j to the reads of frames 3 to 6 and take Vinf. The shift is
-   Vinf - Vm0.
-5. Lower TEST, let the frame under way finish, and repeat with POL high.
-6. Measure VDD, and pass the part if each shift lies within the window for that VDD
-   (interpolate between the rows, since the shift scales with VDD squared).
+.. generated: tester procedure, by tools/datasheet.py, do not edit
+
+1. Run the part with TEST low for at least 32 clock periods (1 ms) after reset or after the last test frame.
+2. Read Vm (VOUT - VCM) in the HOLD of each of 4 consecutive periods, 0.5 us before CLK falls, and take their mean as the value at rest.
+3. Raise TEST with POL low during a HOLD. The first test frame (frame 0) starts at the next rising CLK edge, and each frame lasts 8 periods (250 us).
+4. Wait 24 frames (6 ms). Read Vm in the last HOLD of frames 24 to 27, 7.5 periods after each frame starts and 0.5 us before CLK falls, and take the mean of the 4 reads. The shift is this mean less the value at rest.
+5. Lower TEST during frame 27. The frame finishes, and normal operation resumes at the rising CLK edge that ends it.
+6. Repeat steps 1 to 5 with POL high.
+7. Measure VDD, and pass the part if each shift lies within the window for that VDD (interpolate between the rows, since the shift scales with VDD squared).
+
+The procedure takes 520 clock periods (16.25 ms) for both polarities. Frame j carries j updates of the test mode, so the read of frame 24 still lacks (1 - a)^24 of the shift, about 0.1% at a = 0.25, and the mean of frames 24 to 27 lacks 0.5% at the lowest loop coefficient (0.182). The mean of 4 reads halves OTA2's white noise, which each read of VOUT carries, but takes less off the loop's own noise, because the held value carries an update's error into the following ones.
+
+The tester bench runs the procedure on 2000 nominal parts with the loop model in Icarus, each read with 88.4 uV rms of read noise and each update with 33.1 uV rms of loop noise (fixed seeds). These are the noise estimate's figures at tt (``read_noise_uv`` and ``update_noise_uv`` of the noise bench), which ``watcap/tester.py`` names with the run they came from. In ``signoff sim signoff/watcap.toml tester`` of 2026-12-21 (loop model), the shift's sigma was 0.49% of the shift and 0.0% of the parts fell outside the window. A fit of Vinf + d·r^j with r free to one read in each of frames 3 to 6, on the same records, gave a sigma of 8.7% and failed 10.5% of the parts. Only the benches, whose transients carry no noise, read the shift by extrapolating the loop's convergence.
+
+.. end of tester procedure
 
 .. generated: self-test window, by tools/datasheet.py, do not edit
 

@@ -21,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from readme_results import limit_text, netlist_of, pending_rows, rows_of, spec_items, values_of  # noqa: E402
-from watcap import measure  # noqa: E402
+from watcap import measure, tester  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 SOURCE_OHMS = 1e3
@@ -33,6 +33,8 @@ COLOURS = {"tt": "tab:blue", "slow_cold": "tab:purple", "fast_hot": "tab:red"}
 # where each bench's figure comes from, beside the netlist that it simulated
 SOURCES = {
     "model": "model against transistors",
+    "coefficient": "block runs of the model",
+    "tester": "loop model (Icarus) with the noise estimate's read and loop noise",
     "noise": "estimate from .noise of the blocks",
     "sequencer_tb": "logic simulation (Icarus)",
     "sequencer_reset": "logic simulation (Icarus)",
@@ -255,6 +257,66 @@ def selftest_window(limits_row):
         ["VDD (V)", "POL", "Predicted shift (mV)", "Pass window (mV)"], rows)
 
 
+def tester_procedure(run, label):
+    """The tester's steps from the procedure's constants, and the spread that the run's
+    tester bench found on nominal parts."""
+    log = run / "spec" / "tester" / "tt" / "command.log"
+    figures = measure.read_figures(log)
+    names = ("sigma_pct", "outside_pct", "fit_sigma_pct", "fit_outside_pct", "lowest_a_error_pct",
+             "parts", "read_noise_uv", "update_noise_uv")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SystemExit(f"error: {log} lacks {', '.join(missing)}")
+    rest, reads, wait = tester.REST_PERIODS, tester.READS, tester.WAIT_FRAMES
+    last = wait + reads - 1
+    period_us = 1e6 * measure.PERIOD
+    frame_us = measure.FRAME_PERIODS * period_us
+    lead_us = 1e6 * measure.READ_LEAD
+    total_ms = 1e3 * tester.procedure_periods() * measure.PERIOD
+    residue = 100 * (1 - tester.A_NOMINAL) ** wait
+    steps = [
+        f"1. Run the part with TEST low for at least {rest} clock periods "
+        f"({1e-3 * rest * period_us:.0f} ms) after reset or after the last test frame.",
+        f"2. Read Vm (VOUT - VCM) in the HOLD of each of {reads} consecutive periods, "
+        f"{lead_us:g} us before CLK falls, and take their mean as the value at rest.",
+        "3. Raise TEST with POL low during a HOLD. The first test frame (frame 0) starts at the "
+        f"next rising CLK edge, and each frame lasts {measure.FRAME_PERIODS} periods "
+        f"({frame_us:g} us).",
+        f"4. Wait {wait} frames ({1e-3 * wait * frame_us:g} ms). Read Vm in the last HOLD of "
+        f"frames {wait} to {last}, {measure.FRAME_PERIODS - 0.5:g} periods after each frame "
+        f"starts and {lead_us:g} us before CLK falls, and take the mean of the {reads} reads. "
+        "The shift is this mean less the value at rest.",
+        f"5. Lower TEST during frame {last}. The frame finishes, and normal operation resumes at "
+        "the rising CLK edge that ends it.",
+        "6. Repeat steps 1 to 5 with POL high.",
+        "7. Measure VDD, and pass the part if each shift lies within the window for that VDD "
+        "(interpolate between the rows, since the shift scales with VDD squared).",
+    ]
+    text = [
+        f"The procedure takes {tester.procedure_periods()} clock periods ({total_ms:g} ms) for "
+        f"both polarities. Frame j carries j updates of the test mode, so the read of frame "
+        f"{wait} still lacks (1 - a)^{wait} of the shift, about {residue:.1f}% at a = "
+        f"{tester.A_NOMINAL:g}, and the mean of frames {wait} to {last} lacks "
+        f"{abs(figures['lowest_a_error_pct']):.1f}% at the lowest loop coefficient "
+        f"({tester.A_LOWEST:g}). The mean of {reads} reads halves OTA2's white noise, which each "
+        "read of VOUT carries, but takes less off the loop's own noise, because the held value "
+        "carries an update's error into the following ones.",
+        "",
+        f"The tester bench runs the procedure on {figures['parts']:.0f} nominal parts with the loop "
+        f"model in Icarus, each read with {figures['read_noise_uv']:.1f} uV rms of read noise and "
+        f"each update with {figures['update_noise_uv']:.1f} uV rms of loop noise (fixed seeds). "
+        "These are the noise estimate's figures at tt (``read_noise_uv`` and "
+        "``update_noise_uv`` of the noise bench), which ``watcap/tester.py`` names with the run "
+        f"they came from. In {label}, the shift's sigma was {figures['sigma_pct']:.2f}% of the "
+        f"shift and {figures['outside_pct']:.1f}% of the parts fell outside the window. A fit of "
+        "Vinf + d·r^j with r free to one read in each of frames 3 to 6, on the same records, "
+        f"gave a sigma of {figures['fit_sigma_pct']:.1f}% and failed "
+        f"{figures['fit_outside_pct']:.1f}% of the parts. Only the benches, whose transients carry "
+        "no noise, read the shift by extrapolating the loop's convergence.",
+    ]
+    return steps + [""] + text
+
+
 def plot_sources(run, model, label):
     """Which runs the plots come from: the model's record page names its own commit."""
     page = Path("doc/model.rst").read_text()
@@ -287,6 +349,7 @@ def main(argv=None):
     text = Path(args.datasheet).read_text()
     text = replace_block(text, "characteristics", characteristics(run, args.config, args.label))
     text = replace_block(text, "reference load", reference_load(run))
+    text = replace_block(text, "tester procedure", tester_procedure(run, args.label))
     text = replace_block(text, "self-test window", selftest_window(rows.get("selftest", {})))
     text = replace_block(text, "plot sources", plot_sources(run, model, args.label))
     Path(args.datasheet).write_text(text)
