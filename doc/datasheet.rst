@@ -650,7 +650,7 @@ shifted value by a quarter of the remaining distance each frame.
 
 The procedure takes 520 clock periods (16.25 ms) for both polarities. Frame j carries j updates of the test mode, so the read of frame 24 still lacks (1 - a)^24 of the shift, about 0.1% at a = 0.25, and the mean of frames 24 to 27 lacks 0.5% at the lowest loop coefficient (0.182). The mean of 4 reads halves OTA2's white noise, which each read of VOUT carries, but takes less off the loop's own noise, because the held value carries an update's error into the following ones.
 
-The tester bench runs the procedure on 2000 nominal parts with the loop model in Icarus, each read with 88.4 uV rms of read noise and each update with 33.1 uV rms of loop noise (fixed seeds). These are the noise estimate's figures at tt (``read_noise_uv`` and ``update_noise_uv`` of the noise bench), which ``watcap/tester.py`` names with the run they came from. In ``signoff sim signoff/watcap.toml tester`` of 2026-12-21 (loop model), the shift's sigma was 0.49% of the shift and 0.0% of the parts fell outside the window. A fit of Vinf + d·r^j with r free to one read in each of frames 3 to 6, on the same records, gave a sigma of 8.7% and failed 10.5% of the parts. Only the benches, whose transients carry no noise, read the shift by extrapolating the loop's convergence.
+The tester bench runs the procedure on 2000 nominal parts with the loop model in Icarus, each read with 88.4 uV rms of read noise and each update with 33.1 uV rms of loop noise (fixed seeds). These are the noise estimate's figures at tt (``read_noise_uv`` and ``update_noise_uv`` of the noise bench), which ``watcap/tester.py`` names with the run they came from. In ``signoff sim signoff/watcap.toml tester`` of 2026-12-21 at commit 6dcda2a (loop model), the shift's sigma was 0.49% of the shift and 0.0% of the parts fell outside the window. A fit of Vinf + d·r^j with r free to one read in each of frames 3 to 6, on the same records, gave a sigma of 8.7% and failed 10.5% of the parts. Only the benches, whose transients carry no noise, read the shift by extrapolating the loop's convergence.
 
 .. end of tester procedure
 
