@@ -160,6 +160,71 @@ def test_loop_record_without_a_swap():
         measure.split_at_swap(columns)
 
 
+def residue(start, level, coefficient, updates):
+    return (start - level) * (1 - coefficient) ** updates
+
+
+def test_loop_settled_value_is_the_limit_not_the_last_read():
+    # 9 updates from 20 mV leave 1.22 mV, and 17 from the swap 2.58 mV
+    figures = measure.loop_figures(*waves.bench_loop_halves(0.2497, -0.2505))
+    left_pos = residue(0.2697, 0.2497, 0.267, 9)
+    left_neg = residue(0.2497 + left_pos, -0.2505, 0.267, 17)
+    assert figures["vm_pos_mv"] == pytest.approx(249.7, abs=1e-4)
+    assert figures["vm_neg_mv"] == pytest.approx(-250.5, abs=1e-4)
+    assert figures["vm_error_mv"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["gain"] == pytest.approx(1.0004, abs=1e-7)
+    assert figures["held_pos_mv"] == pytest.approx(1e3 * (0.2497 + left_pos), abs=1e-4)
+    assert figures["held_neg_mv"] == pytest.approx(1e3 * (-0.2505 + left_neg), abs=1e-4)
+    assert figures["gain_held"] - figures["gain"] == pytest.approx(
+        (left_pos - left_neg) / 0.5, abs=1e-7)
+
+
+@pytest.mark.parametrize("coefficients", [(0.18, 0.36), (0.36, 0.18)])
+def test_loop_halves_keep_their_own_ratio(coefficients):
+    figures = measure.loop_figures(*waves.bench_loop_halves(0.2497, -0.2505, coefficients))
+    assert figures["ratio_pos"] == pytest.approx(1 - coefficients[0], abs=1e-6)
+    assert figures["ratio_neg"] == pytest.approx(1 - coefficients[1], abs=1e-6)
+    assert figures["vm_pos_mv"] == pytest.approx(249.7, abs=1e-4)
+    assert figures["gain"] == pytest.approx(1.0004, abs=1e-7)
+
+
+def test_loop_leaves_clipped_updates_out():
+    # the first two updates after the swap are held to 100 mV
+    halves = waves.bench_loop_halves(0.2497, -0.2505, slew=0.1)
+    assert np.diff(measure.held_values(halves[1]["time"], halves[1]["v(clk)"],
+                                       measure.vm_of(halves[1]))[1])[0] == pytest.approx(-0.1)
+    figures = measure.loop_figures(*halves)
+    assert figures["vm_neg_mv"] == pytest.approx(-250.5, abs=1e-4)
+
+
+def test_loop_rejects_a_half_still_clipping():
+    with pytest.raises(MeasureError, match="does not converge"):
+        measure.loop_figures(*waves.bench_loop_halves(0.2497, -0.2505, slew=0.02))
+
+
+def test_loop_rejects_ragged_reads():
+    # 3 uV alternating on every read after the swap hides the microvolts the gain needs
+    with pytest.raises(MeasureError, match="depart"):
+        measure.loop_figures(*waves.bench_loop_halves(0.2497, -0.2505, noise=3e-6))
+    figures = measure.loop_figures(*waves.bench_loop_halves(0.2497, -0.2505, noise=0.2e-6))
+    assert figures["vm_neg_mv"] == pytest.approx(-250.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("cycles, what", [((9, 18), "x = \\+0.25: 7 held values"),
+                                          ((10, 17), "x = -0.25: 9 held values")])
+def test_loop_rejects_a_short_half(cycles, what):
+    with pytest.raises(MeasureError, match=what):
+        measure.loop_figures(*waves.bench_loop_halves(0.2497, -0.2505, cycles=cycles))
+
+
+def test_loop_rejects_a_drifting_output():
+    # no update, a leak of 50 uV a cycle
+    case = CASES["loop"]
+    drifting = waves.loop_record(0.27, levels=[0.27 - 50e-6 * k for k in range(10)])
+    with pytest.raises(MeasureError, match="did not update"):
+        measure.loop_figures(drifting, waves.loop_record(case["neg"]))
+
+
 @pytest.mark.parametrize("level", [-0.0032, 0.0032])
 def test_offset_keeps_its_sign(level):
     figures = measure.offset_figures(waves.offset_record(level))
@@ -239,10 +304,10 @@ def test_geometric_settling_count(initial, final):
     assert figures["initial_mv"] == pytest.approx(1e3 * initial, abs=0.01)
 
 
-def test_settling_needs_fifty_cycles():
-    measure.settling_figures(waves.settling_record(cycles_after=50))
-    with pytest.raises(MeasureError, match="49 held values"):
-        measure.settling_figures(waves.settling_record(cycles_after=49))
+def test_settling_needs_28_cycles():
+    measure.settling_figures(waves.settling_record(cycles_after=28))
+    with pytest.raises(MeasureError, match="27 held values"):
+        measure.settling_figures(waves.settling_record(cycles_after=27))
 
 
 def test_settling_rejects_a_loop_that_does_not_follow():
@@ -257,19 +322,56 @@ def test_settling_rejects_a_record_without_a_step():
         measure.settling_figures(columns)
 
 
-def test_settling_final_value_comes_from_cycles_45_to_50():
-    after = np.full(52, 0.200)
-    after[44:50] = 0.205
+def test_settling_final_value_is_the_limit():
+    # with a = 0.2 the last of the 28 reads is still 0.6 mV short; against the limit the
+    # count is 22 (0.8^21 < 1%), against the last read it would be 21
+    after = np.array(waves.converging_levels(0.0, 0.25, 0.2, 28))
     cycles, final = measure.settling_count(after, 0.0)
-    assert final == pytest.approx(0.205)
-    assert cycles == 45
+    assert final == pytest.approx(0.25, abs=1e-9)
+    assert cycles == 22
+    assert 0.25 - after[-1] > 0.5e-3
+
+
+@pytest.mark.parametrize("initial, final", [(0.0, 0.25), (0.25, 0.0)])
+def test_settling_figures_print_the_limit_beside_the_last_read(initial, final):
+    figures = measure.settling_figures(waves.settling_record(initial, final, coefficient=0.2))
+    left = (final - initial) * 0.8 ** 27
+    assert figures["final_mv"] == pytest.approx(1e3 * final, abs=1e-3)
+    assert figures["held_mv"] == pytest.approx(1e3 * (final - left), abs=1e-3)
+    assert figures["ratio"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["cycles"] == 22
 
 
 def test_settling_rejects_a_loop_that_never_settles():
-    after = np.full(50, 0.25)
-    after[49] = 0.30
+    # a = 0.12 leaves 0.88^27 = 3% of the step at the last read
+    after = np.array(waves.converging_levels(0.0, 0.25, 0.12, 28))
     with pytest.raises(MeasureError, match="never stays"):
         measure.settling_count(after, 0.0)
+
+
+def test_settling_rejects_a_record_still_clipping():
+    # updates held to 10 mV each never reach the geometric part
+    with pytest.raises(MeasureError, match="does not converge"):
+        measure.settling_figures(waves.settling_record(0.0, 0.25, slew=0.01))
+
+
+def test_settling_leaves_clipped_first_updates_out():
+    figures = measure.settling_figures(waves.settling_record(0.0, 0.25, slew=0.04))
+    assert figures["final_mv"] == pytest.approx(250, abs=1e-3)
+
+
+def test_settling_rejects_a_tail_that_stops_updating():
+    levels = waves.settling_levels(0.0, 0.25, 0.3, 4, 28)
+    levels[16:] = [levels[16]] * (len(levels) - 16)
+    with pytest.raises(MeasureError, match="does not converge|depart"):
+        measure.settling_figures(waves.settling_record(0.0, 0.25, levels=levels))
+
+
+def test_settling_rejects_a_drifting_tail():
+    levels = np.array(waves.settling_levels(0.0, 0.25, 0.3, 4, 28))
+    levels[4:] += 0.4e-3 * np.arange(28)
+    with pytest.raises(MeasureError, match="does not converge|depart"):
+        measure.settling_figures(waves.settling_record(0.0, 0.25, levels=list(levels)))
 
 
 # self-test
@@ -390,6 +492,21 @@ def test_electrode_overshoot_takes_the_worst(nominal_shift, overshoot, worst):
     assert figures["electrode_overshoot_v"] == pytest.approx(worst, abs=1e-9)
 
 
+@pytest.mark.parametrize("pm_force", [[0.0199, 0.0052, 0.0311, 0.004, 0.002, 0.001, 0.0],
+                                      [0.0, 0.001, 0.002, 0.004, 0.0311, 0.0052, 0.0199],
+                                      [0.0052, -0.0311, 0.0199, 0.0, 0.0, 0.0, 0.0]])
+def test_pm_in_force_takes_the_worst_frame(nominal_shift, pm_force):
+    columns = waves.selftest_record(nominal_shift, pm_force=pm_force)
+    figures = measure.selftest_figures(columns, 3.3, 1)
+    assert figures["pm_force_mv"] == pytest.approx(31.1, abs=1e-9)
+
+
+def test_pm_in_force_is_read_before_the_precharge(nominal_shift):
+    # PM leaves VSS for VCM once FORCE ends, which a read in HOLD would take instead
+    figures = measure.selftest_figures(waves.selftest_record(nominal_shift), 3.3, 1)
+    assert figures["pm_force_mv"] == pytest.approx(1e3 * CASES["selftest"]["pm_force"], abs=1e-9)
+
+
 def test_selftest_charge_dump_shows(nominal_shift):
     # DR3: a 0.67 V jump at the HOLD after FORCE, decaying with 1 us
     jump = CASES["selftest"]["jump"]
@@ -450,11 +567,34 @@ def test_startup_figures():
     assert figures["lowest_mv"] == pytest.approx(-1650, abs=0.01)
 
 
-def test_startup_final_value_is_the_mean_of_the_last_five():
-    levels = waves.startup_levels(CASES["startup"])
-    levels[-5:] = [0.2505, 0.2495, 0.2505, 0.2495, 0.2505]
+def test_startup_final_value_is_the_limit():
+    # cut at 32 cycles, 0.6 mV of the travel is still left at the last read
+    levels = waves.startup_levels(CASES["startup"])[:32]
     figures = measure.startup_figures(waves.startup_record(levels=levels), 10e-6)
-    assert figures["final_mv"] == pytest.approx(250.1, abs=0.01)
+    left = 1.9 * 0.75 ** 28
+    assert figures["final_mv"] == pytest.approx(250, abs=1e-4)
+    assert figures["held_mv"] == pytest.approx(1e3 * (0.25 - left * (1 + 0.75 ** -1 + 0.75 ** -2
+                                                                   + 0.75 ** -3 + 0.75 ** -4) / 5),
+                                               abs=1e-4)
+    assert figures["ratio"] == pytest.approx(0.75, abs=1e-6)
+
+
+def test_startup_leaves_the_clipped_travel_out():
+    # 100 mV a cycle for 15 cycles, until the error is small enough for the loop's own rate
+    case = CASES["startup"]
+    levels = [case["start_level"]] * case["start_cycle"] + waves.converging_levels(
+        case["start_level"], case["final"], case["coefficient"], 46 - case["start_cycle"], 0.1)
+    figures = measure.startup_figures(waves.startup_record(levels=levels), 10e-6)
+    assert figures["final_mv"] == pytest.approx(250, abs=1e-4)
+
+
+def test_startup_rejects_a_record_still_clipping():
+    case = CASES["startup"]
+    levels = [case["start_level"]] * case["start_cycle"] + waves.converging_levels(
+        case["start_level"], case["final"], case["coefficient"], 40 - case["start_cycle"], 0.06)
+    levels[-8:] = [0.2502 + 1e-3 * (k - 8) for k in range(8)]
+    with pytest.raises(MeasureError, match="does not settle"):
+        measure.startup_figures(waves.startup_record(levels=levels), 10e-6)
 
 
 def test_startup_rejects_a_frozen_output():
@@ -633,6 +773,16 @@ def test_cli_selftest_environment(run_folder, capsys, monkeypatch, variable, val
     captured = capsys.readouterr()
     assert captured.out == ""
     assert variable in captured.err
+
+
+def test_cli_selftest_needs_pm(run_folder, capsys, monkeypatch, nominal_shift):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_POL", "1")
+    columns = waves.selftest_record(nominal_shift)
+    del columns["v(pm)"]
+    waves.write(run_folder / "selftest.dat", columns)
+    assert measure.main(["selftest", "--dir", str(run_folder)]) != 0
+    assert "v(pm)" in capsys.readouterr().err
 
 
 def test_cli_without_a_folder(capsys, monkeypatch):

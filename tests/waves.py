@@ -85,15 +85,28 @@ def write(path, columns, bare_names=()):
 
 # bench records
 
-def loop_record(level, inverted=False, bump=None, dip_fraction=None, start=0.0, levels=None):
-    """Vm converging from start to level, fast enough that the last value is level."""
+def converging_levels(start, level, coefficient, cycles, slew=None):
+    """Vm from start towards level, each update a share coefficient of the error and,
+    with a slew, no larger than slew."""
+    levels = [start]
+    while len(levels) < cycles:
+        step = coefficient * (level - levels[-1])
+        if slew is not None:
+            step = float(np.clip(step, -slew, slew))
+        levels.append(levels[-1] + step)
+    return levels
+
+
+def loop_record(level, inverted=False, bump=None, dip_fraction=None, start=0.0, levels=None,
+                coefficient=None, cycles=None, slew=None):
+    """Vm converging from start to level, by default fast enough that the last value is level."""
     case = CASES["loop"]
-    cycles = case["cycles"]
-    time = time_axis(cycles)
     if levels is None:
-        levels = [start]
-        while len(levels) < cycles:
-            levels.append(levels[-1] + case["coefficient"] * (level - levels[-1]))
+        levels = converging_levels(start, level,
+                                   case["coefficient"] if coefficient is None else coefficient,
+                                   case["cycles"] if cycles is None else cycles, slew)
+    cycles = len(levels)
+    time = time_axis(cycles)
     vm = held_wave(time, levels,
                    dip_fraction=case["dip_fraction"] if dip_fraction is None else dip_fraction,
                    dip_tau=case["dip_tau"], bump=case["bump"] if bump is None else bump)
@@ -101,14 +114,27 @@ def loop_record(level, inverted=False, bump=None, dip_fraction=None, start=0.0, 
     return record(time, clk, vm, case["vcm"])
 
 
-def swapped_loop_record(first, second):
+def swapped_loop_record(first, second, head=None, tail=None):
     """Two loop records end to end, with the pair swap at the join."""
-    head, tail = loop_record(first), loop_record(second, start=first)
+    head = loop_record(first) if head is None else head
+    tail = loop_record(second, start=first) if tail is None else tail
     shift = head["time"][-1] + (head["time"][-1] - head["time"][-2])
     columns = {name: np.concatenate((head[name], tail[name] + (shift if name == "time" else 0)))
                for name in head}
     columns["v(swap)"] = np.where(columns["time"] < shift, 0.0, 1.0)
     return columns
+
+
+def bench_loop_halves(pos, neg, coefficients=(0.267, 0.267), cycles=(10, 18), slew=None,
+                      noise=0.0):
+    """The two halves of a record shaped like the loop bench's: the first starts 20 mV
+    above its answer, the second travels from where the first stopped with its updates
+    limited to slew, and noise alternates in sign on the second's reads."""
+    head = converging_levels(pos + 0.02, pos, coefficients[0], cycles[0])
+    tail = np.array(converging_levels(head[-1], neg, coefficients[1], cycles[1], slew))
+    tail[1:] += noise * (-1.0) ** np.arange(tail.size - 1)
+    return (loop_record(pos, levels=head, dip_fraction=0.0),
+            loop_record(neg, levels=list(tail), dip_fraction=0.0))
 
 
 def geometric_levels(start, limit, coefficient, cycles):
@@ -131,14 +157,12 @@ def offset_record(level, start=None, coefficient=None, levels=None):
     return record(time, square(time, case["vddd"], cycles), vm, case["vcm"])
 
 
-def settling_levels(initial, final, coefficient, before, after):
-    levels = [initial] * (before + 1)
-    for _ in range(after - 1):
-        levels.append(levels[-1] + coefficient * (final - levels[-1]))
-    return levels
+def settling_levels(initial, final, coefficient, before, after, slew=None):
+    return [initial] * before + converging_levels(initial, final, coefficient, after, slew)
 
 
-def settling_record(initial=None, final=None, cycles_after=None, follow=True):
+def settling_record(initial=None, final=None, cycles_after=None, follow=True, coefficient=None,
+                    slew=None, levels=None):
     case = CASES["settling"]
     initial = case["initial"] if initial is None else initial
     final = case["final"] if final is None else final
@@ -147,9 +171,11 @@ def settling_record(initial=None, final=None, cycles_after=None, follow=True):
 
     # the step lands in the HOLD of the first cycle after it, so that cycle reads
     # the old value and carries no update yet
-    levels = settling_levels(initial, final if follow else initial, case["coefficient"],
-                             before, after)
-    cycles = before + after
+    if levels is None:
+        levels = settling_levels(initial, final if follow else initial,
+                                 case["coefficient"] if coefficient is None else coefficient,
+                                 before, after, slew)
+    cycles = len(levels)
     step = hold_start(before) + case["step_delay"]
     time = time_axis(cycles, breakpoints=[step, step + EDGE])
     xin = np.interp(time, [step, step + EDGE], [initial, final])
@@ -172,7 +198,9 @@ def selftest_turn_on(case):
     return hold_start(case["cycles_before"] - 1) + HALF
 
 
-def selftest_record(shift, jump=0.0, frames=None, levels=None, overshoot=(0.0, 0.0)):
+def selftest_record(shift, jump=0.0, frames=None, levels=None, overshoot=(0.0, 0.0),
+                    pm_force=None):
+    """A test-mode record, with PM held at pm_force[j] through the FORCE of frame j."""
     case = CASES["selftest"]
     levels = selftest_levels(shift, case, frames) if levels is None else levels
     cycles = len(levels)
@@ -196,8 +224,17 @@ def selftest_record(shift, jump=0.0, frames=None, levels=None, overshoot=(0.0, 0
     e2 = case["vcm"] + vm
     e1[np.argmin(np.abs(time - hold_start(before + 7)))] = case["vdd"] + overshoot[0]
     e2[np.argmin(np.abs(time - hold_start(before + 15)))] = -overshoot[1]
+
+    # PM on VCM but in FORCE, the first seven periods of each frame
+    pm = np.full_like(time, case["vcm"])
+    frame_count = (cycles - before) // 8
+    if pm_force is None:
+        pm_force = [case["pm_force"]] * frame_count
+    for frame, level in zip(range(frame_count), pm_force):
+        start = hold_start(before + 8 * frame)
+        pm[(time > start + EDGE) & (time < start + 7 * PERIOD - EDGE)] = level
     return record(time, square(time, case["vddd"], cycles), vm, case["vcm"], test=test, v1=v1,
-                  e1=e1, e2=e2, vdd=vdd)
+                  e1=e1, e2=e2, vdd=vdd, pm=pm)
 
 
 def startup_levels(case):

@@ -13,23 +13,36 @@ READ_LEAD = 0.5e-6
 VO = 1.0
 FRAME_PERIODS = 8
 
-SETTLING_CYCLES = 50
-SETTLING_FINAL = (45, 50)
+# the count may reach the specification's 24 cycles with four reads after it
+SETTLING_READS = 28
+SETTLING_FIT_FIRST = 10
 SETTLING_BAND = 0.01
+# rms departure from the fit, a hundredth of the 1% band of a 0.25 V step
+SETTLING_MISFIT = 25e-6
 SELFTEST_BASELINE_CYCLES = 3
 SELFTEST_FIT_FRAMES = (3, 6)
 SELFTEST_MIN_SHIFT = 2e-3
 STARTUP_FINAL_READS = 5
+STARTUP_FIT_READS = 10
 STARTUP_VM_BAND = 0.01
 STARTUP_VM_TOLERANCE = 5e-3
 STARTUP_MIN_TRAVEL = 1.0
+STARTUP_MISFIT = SETTLING_MISFIT
 STARTUP_REFERENCE_BAND = 0.10
 STARTUP_MIN_VM = 0.05
 OFFSET_FIT_FIRST = 2
+OFFSET_FIT_READS = 5
 OFFSET_MIN_DISTANCE = 5e-3
 # The loop bench starts 20 mV from the answer of its first pair, so half of that must be
 # travelled there; after the swap it travels 0.5 Vo, so 100 mV must be.
 LOOP_MIN_TRAVEL = {"pos": 0.01, "neg": 0.1}
+# The first update from the preset state is not yet geometric. After the swap the first
+# updates may clip at OTA1's swing, and the ratio still depends on the error until it is
+# under about 100 mV, so the second half's fit starts eight updates later.
+LOOP_FIT_FIRST = {"pos": 2, "neg": 8}
+LOOP_FIT_READS = {"pos": 8, "neg": 10}
+# rms departure from the fit, well under the 5 uV of Vm that 1e-5 of gain is
+LOOP_MISFIT = 1e-6
 BIAS_BAND = 0.10
 BIAS_MIN_REFERENCE = 0.02
 BIAS_OFF_FRACTION = 0.01
@@ -223,11 +236,12 @@ class Convergence:
     misfit: float
 
 
-def geometric_convergence(values, what):
+def geometric_convergence(values, what, tolerance=None):
     """Fit values[k] = limit + distance * ratio**k to consecutive held values.
 
     The ratio is the loop's 1 - a, so a record whose values do not shrink towards a
-    limit at that rate (frozen, drifting, or never updated) is refused.
+    limit at that rate (frozen, drifting, or never updated) is refused. A tolerance in
+    volts also refuses a record whose rms departure from the fit exceeds it.
     """
     values = np.asarray(values, dtype=float)
     if values.size < 4:
@@ -247,7 +261,20 @@ def geometric_convergence(values, what):
     if misfit > GEOMETRIC_MISFIT * abs(distance):
         raise MeasureError(f"{what}: held values depart from a geometric convergence by "
                            f"{1e3 * misfit:.3g} mV rms against {1e3 * abs(distance):.3g} mV")
+    if tolerance is not None and misfit > tolerance:
+        raise MeasureError(f"{what}: held values depart from a geometric convergence by "
+                           f"{1e6 * misfit:.3g} uV rms, at most {1e6 * tolerance:.3g} uV allowed")
     return Convergence(float(limit), ratio, float(distance), misfit)
+
+
+def settled_fit(held, first, reads, what, tolerance=None):
+    """Geometric limit of the held values from index first on, of which there must be
+    at least reads."""
+    tail = np.asarray(held, dtype=float)[first:]
+    if tail.size < reads:
+        raise MeasureError(f"{what}: {tail.size} held values from read {first} on, "
+                           f"at least {reads} needed")
+    return geometric_convergence(tail, what, tolerance)
 
 
 def require_travel(held, final, minimum, what):
@@ -261,19 +288,30 @@ def require_travel(held, final, minimum, what):
 # loop and offset
 
 def loop_figures(positive, negative, vo=VO):
+    """Settled Vm of each half as the limit of its held values, beside the last held
+    value and the last cycle's mean."""
     figures = {}
+    settled = {}
     held = {}
     mid = {}
     for label, sign, wave in (("pos", "+", positive), ("neg", "-", negative)):
         vm = vm_of(wave)
         values = held_values(wave["time"], wave["v(clk)"], vm)[1]
-        held[label] = values[-1]
-        require_travel(values, held[label], LOOP_MIN_TRAVEL[label], f"x = {sign}0.25")
+        what = f"x = {sign}0.25"
+        require_travel(values, values[-1], LOOP_MIN_TRAVEL[label], what)
+        fit = settled_fit(values, LOOP_FIT_FIRST[label], LOOP_FIT_READS[label], what, LOOP_MISFIT)
+        require_travel(values, fit.limit, LOOP_MIN_TRAVEL[label], what)
+        settled[label] = fit.limit
+        held[label] = float(values[-1])
         mid[label] = mid_hold_values(wave["time"], wave["v(clk)"], vm)[1][-1]
-        figures[f"vm_{label}_mv"] = 1e3 * held[label]
+        figures[f"vm_{label}_mv"] = 1e3 * fit.limit
+        figures[f"held_{label}_mv"] = 1e3 * held[label]
         figures[f"mean_{label}_mv"] = 1e3 * last_cycle_mean(wave["time"], wave["v(clk)"], vm)
-    figures["vm_error_mv"] = 1e3 * abs(held["pos"] - 0.25 * vo)
-    figures["gain"] = (held["pos"] - held["neg"]) / (0.5 * vo)
+        figures[f"ratio_{label}"] = fit.ratio
+        figures[f"misfit_{label}_uv"] = 1e6 * fit.misfit
+    figures["vm_error_mv"] = 1e3 * abs(settled["pos"] - 0.25 * vo)
+    figures["gain"] = (settled["pos"] - settled["neg"]) / (0.5 * vo)
+    figures["gain_held"] = (held["pos"] - held["neg"]) / (0.5 * vo)
     figures["gain_mid_hold"] = (mid["pos"] - mid["neg"]) / (0.5 * vo)
     return figures
 
@@ -296,7 +334,7 @@ def offset_figures(wave):
     """
     vm = vm_of(wave)
     held = held_values(wave["time"], wave["v(clk)"], vm)[1]
-    fit = geometric_convergence(held[OFFSET_FIT_FIRST:], "offset")
+    fit = settled_fit(held, OFFSET_FIT_FIRST, OFFSET_FIT_READS, "offset")
     start = float(held[0]) - fit.limit
     if abs(start) < OFFSET_MIN_DISTANCE:
         raise MeasureError(f"offset: the run starts {1e3 * abs(start):.3g} mV from its limit, "
@@ -321,23 +359,37 @@ def step_time(time, signal):
     return float(at[0])
 
 
-def settling_count(after, initial, band_fraction=SETTLING_BAND):
-    """Cycles to settle and the final value, from the held values read after the
-    step (cycle 1 first) and the last one read before it."""
-    first, last = SETTLING_FINAL
-    if after.size < SETTLING_CYCLES:
+def _settling(after, initial, band_fraction):
+    after = np.asarray(after, dtype=float)
+    if after.size < SETTLING_READS:
         raise MeasureError(f"only {after.size} held values after the step, "
-                           f"{SETTLING_CYCLES} needed")
-    after = after[:SETTLING_CYCLES]
-    final = float(np.mean(after[first - 1:last]))
-    band = band_fraction * abs(final - initial)
+                           f"{SETTLING_READS} needed")
+    after = after[:SETTLING_READS]
+    if np.ptp(after) == 0:
+        raise MeasureError("Vm did not move after the step")
+    fit = settled_fit(after, SETTLING_FIT_FIRST - 1, SETTLING_READS - SETTLING_FIT_FIRST + 1,
+                      "settling", SETTLING_MISFIT)
+    band = band_fraction * abs(fit.limit - initial)
     if band == 0:
         raise MeasureError("Vm did not move after the step")
-    outside = np.flatnonzero(np.abs(after - final) > band)
+    outside = np.flatnonzero(np.abs(after - fit.limit) > band)
     cycles = 1 if outside.size == 0 else int(outside[-1]) + 2
-    if cycles > SETTLING_CYCLES:
-        raise MeasureError("Vm never stays within the band of its final value")
-    return cycles, final
+    if cycles > SETTLING_READS:
+        raise MeasureError(f"Vm never stays within the band of its final value in the "
+                           f"{SETTLING_READS} cycles after the step")
+    return cycles, fit
+
+
+def settling_count(after, initial, band_fraction=SETTLING_BAND):
+    """Cycles to settle and the final value, from the held values read after the
+    step (cycle 1 first) and the last one read before it.
+
+    The final value is the limit of the geometric convergence from cycle
+    SETTLING_FIT_FIRST to cycle SETTLING_READS, and the count is the first cycle from
+    which every read up to SETTLING_READS lies within the band around it.
+    """
+    cycles, fit = _settling(after, initial, band_fraction)
+    return cycles, fit.limit
 
 
 def settling_figures(wave, vo=VO):
@@ -351,7 +403,8 @@ def settling_figures(wave, vo=VO):
         raise MeasureError("no held value before the step")
     initial = float(before[-1])
     after = held[reads > step]
-    cycles, final = settling_count(after, initial)
+    cycles, fit = _settling(after, initial, SETTLING_BAND)
+    final = fit.limit
 
     # a loop that does not follow the step has no settling time worth printing
     expected = (xin[-1] - xin[0]) * vo
@@ -359,7 +412,9 @@ def settling_figures(wave, vo=VO):
     if (final - initial) / expected < 0.5:
         raise MeasureError(f"Vm moved {1e3 * (final - initial):.4g} mV for a step of "
                            f"{1e3 * expected:.4g} mV")
-    return {"cycles": cycles, "final_mv": 1e3 * final, "initial_mv": 1e3 * initial}
+    return {"cycles": cycles, "final_mv": 1e3 * final, "initial_mv": 1e3 * initial,
+            "held_mv": 1e3 * float(after[SETTLING_READS - 1]), "ratio": fit.ratio,
+            "misfit_uv": 1e6 * fit.misfit}
 
 
 # self-test
@@ -523,6 +578,10 @@ def selftest_figures(wave, vdd, pol, cscale=1.0, vo=VO):
     frame = int(whole[-1])
     frame_mean = window_mean(time, vm, starts[frame], starts[frame] + FRAME_PERIODS * PERIOD)
 
+    # PM against VSS at the end of each FORCE, the first seven periods of a frame
+    force_ends = starts[:frames.size] + (FRAME_PERIODS - 1) * PERIOD - READ_LEAD
+    pm_force = np.abs(np.interp(force_ends, time, wave["v(pm)"]))
+
     return {
         "shift_mv": 1e3 * shift,
         "predicted_mv": 1e3 * predicted,
@@ -533,6 +592,7 @@ def selftest_figures(wave, vdd, pol, cscale=1.0, vo=VO):
         "frame_mean_diff_mv": 1e3 * (frame_mean - frames[frame]),
         "v1_max_v": float(np.max(wave["v(v1)"][time >= turn_on])),
         "electrode_overshoot_v": electrode_overshoot(wave),
+        "pm_force_mv": 1e3 * float(np.max(pm_force)),
         "baseline_mv": 1e3 * baseline,
     }
 
@@ -576,11 +636,11 @@ def startup_figures(wave, ramp_end, vo=VO):
     figures["reference_mv"] = 1e3 * expected
 
     reads, held = held_values(time, wave["v(clk)"], vm_of(wave))
-    if held.size < 2 * STARTUP_FINAL_READS:
+    if held.size < max(2 * STARTUP_FINAL_READS, STARTUP_FIT_READS):
         raise MeasureError(f"only {held.size} held values in the record")
-    final = float(np.mean(held[-STARTUP_FINAL_READS:]))
-    if abs(final) < STARTUP_MIN_VM:
-        raise MeasureError(f"final Vm {1e3 * final:.4g} mV is too small for a 1% band")
+    last = float(np.mean(held[-STARTUP_FINAL_READS:]))
+    if abs(last) < STARTUP_MIN_VM:
+        raise MeasureError(f"final Vm {1e3 * last:.4g} mV is too small for a 1% band")
 
     # the sensor's own position over the same cycles is the answer
     clock = Clock.from_record(time, wave["v(clk)"])
@@ -588,11 +648,22 @@ def startup_figures(wave, ramp_end, vo=VO):
         raise MeasureError("too few clock cycles for the sensor's position")
     position = window_mean(time, wave["v(xout)"], clock.rising[-STARTUP_FINAL_READS - 1],
                            clock.rising[-1])
+    if abs(last - position * vo) > STARTUP_VM_TOLERANCE:
+        raise MeasureError(f"Vm ends at {1e3 * last:.4g} mV, {1e3 * (last - position * vo):+.4g} "
+                           f"mV from x*Vo = {1e3 * position * vo:.4g} mV")
+    require_travel(held, last, STARTUP_MIN_TRAVEL, "start-up")
+
+    # the loop clips while it travels from VSS, so only the record's last reads are fitted
+    try:
+        fit = settled_fit(held[-STARTUP_FIT_READS:], 0, STARTUP_FIT_READS, "start-up",
+                          STARTUP_MISFIT)
+    except MeasureError as error:
+        raise MeasureError(f"Vm does not settle within the record ({error})") from None
+    final = fit.limit
     error = final - position * vo
     if abs(error) > STARTUP_VM_TOLERANCE:
         raise MeasureError(f"Vm settles at {1e3 * final:.4g} mV, {1e3 * error:+.4g} mV from "
                            f"x*Vo = {1e3 * position * vo:.4g} mV")
-    require_travel(held, final, STARTUP_MIN_TRAVEL, "start-up")
 
     settled = _settled_from(reads, held, final, STARTUP_VM_BAND * abs(final))
     if settled is None or settled > reads[-STARTUP_FINAL_READS]:
@@ -601,6 +672,9 @@ def startup_figures(wave, ramp_end, vo=VO):
     figures["final_mv"] = 1e3 * final
     figures["vm_error_mv"] = 1e3 * error
     figures["lowest_mv"] = 1e3 * float(np.min(held))
+    figures["held_mv"] = 1e3 * last
+    figures["ratio"] = fit.ratio
+    figures["misfit_uv"] = 1e6 * fit.misfit
     return figures
 
 
@@ -673,7 +747,7 @@ def measure(bench, directory):
         vdd = environment("SIGNOFF_VDD")
         pol = environment("SIGNOFF_POL", int)
         cscale = environment("SIGNOFF_CSCALE") if "SIGNOFF_CSCALE" in os.environ else 1.0
-        columns = WAVE_COLUMNS + ("v(test)", "v(v1)", "v(e1)", "v(e2)", "v(vdd)")
+        columns = WAVE_COLUMNS + ("v(test)", "v(v1)", "v(e1)", "v(e2)", "v(vdd)", "v(pm)")
         wave = load(directory, "selftest.dat", columns)
         return selftest_figures(wave, vdd, pol, cscale=cscale)
     if bench == "startup":

@@ -1,11 +1,11 @@
 # Parameters of the synthetic records built by tests/waves.py. Levels are Vm in volts.
 
-# Vm converges from 0 with a = 0.6, so 0.4^11 of the step is left at the end
+# Vm converges from 0 with a = 0.3, so 0.7^29 of the step is left at the end
 [loop]
 vcm = 1.65
 vddd = 1.2
-cycles = 12
-coefficient = 0.6
+cycles = 30
+coefficient = 0.3
 pos = 0.2497
 neg = -0.2505
 dip_fraction = 0.16
@@ -29,7 +29,7 @@ level = -0.0032
 vcm = 1.65
 vddd = 1.2
 cycles_before = 4
-cycles_after = 52
+cycles_after = 28
 step_delay = 5e-6
 initial = -0.05
 final = 0.20
@@ -46,6 +46,7 @@ frames = 7
 baseline = 0.0011
 coefficient = 0.25
 v1_level = 1.9
+pm_force = 0.0199
 v1_peak = 2.1
 v1_peak_before = 2.6
 
@@ -64,11 +65,12 @@ vdd = 3.3
 vdd = [3.0, 3.3, 3.6]
 shift_mv = [14.2, 17.3, 20.7]
 
-# Vm starts at VSS and the sensor sits at x = 0.2502
+# Vm starts at VSS and the sensor sits at x = 0.2502; 0.75^36 of the travel, 60 uV,
+# is left at the last read
 [startup]
 vcm = 1.65
 vddd = 1.2
-cycles = 80
+cycles = 40
 ramp_us = 10
 vres_final = 0.0535
 vres_tau = 100e-6
