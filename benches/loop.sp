@@ -2,7 +2,7 @@ Watcap whole loop, fixed pairs at x = +0.25 then -0.25
 .include references.inc
 .include ../circuits/watcap.spice
 .include sequencer_cosim.spice
-.param c0=4.83p swap=20
+.param c0=4.83p swap=11
 Vtest test_source 0 0
 Rtest test_source test 1k
 Vpol pol_source 0 0
@@ -35,7 +35,8 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vout) v(vcm) v(swap)
-tran 50n 1.5625m 0 200n
+* the last read is at 890.125 us, 0.5 us before CLK falls in cycle 28
+tran 50n 891u 0 200n
 wrdata loop.dat v(clk) v(vout) v(vcm) v(swap)
 rusage all
 .endc

@@ -23,7 +23,9 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vout) v(vcm)
-tran 50n 240u 0 200n
+* seven reads, the last at 202.625 us
+tran 50n 204u 0 200n
 wrdata offset.dat v(clk) v(vout) v(vcm)
+rusage all
 .endc
 .end

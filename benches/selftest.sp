@@ -25,9 +25,10 @@ set xtrtol=5
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vout) v(vcm) v(test) v(xdut.v1) v(e1) v(e2) v(vdd)
+save v(clk) v(vout) v(vcm) v(test) v(xdut.v1) v(e1) v(e2) v(vdd) v(pm)
 tran 50n 1.86m 0 200n
 let v1 = v(xdut.v1)
-wrdata selftest.dat v(clk) v(vout) v(vcm) v(test) v1 v(e1) v(e2) v(vdd)
+wrdata selftest.dat v(clk) v(vout) v(vcm) v(test) v1 v(e1) v(e2) v(vdd) v(pm)
+rusage all
 .endc
 .end

@@ -28,7 +28,8 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vout) v(vcm) v(xin)
-tran 50n 1.63m 0 200n
+* 28 reads after the step, the last at 921.375 us
+tran 50n 922u 0 200n
 wrdata settling.dat v(clk) v(vout) v(vcm) v(xin)
 rusage all
 .endc

@@ -44,7 +44,9 @@ XRB1 rib1 rib1 steady steady sg13_hv_pmos w=2u l=4u
 XRB2 rib2 rib2 steady steady sg13_hv_pmos w=2u l=4u
 
 .ic v(vout)=0
-.tran 50n {ramp+2.2m} 0 200n
+* The record ends 1.6 ms after the ramp, so a loop that settles later than about 1.47 ms,
+* four reads before the end, is refused rather than measured.
+.tran 50n {ramp+1.6m} 0 200n
 * reltol 1e-4 and ngspice's default chgtol keep the PSP models clear of the step
 * collapse at the clock edges (doc/failures/timestep_collapse.rst), with trtol 5.
 .option method=gear reltol=1e-4 klu rshunt=1e13
@@ -59,5 +61,6 @@ run
 let vres = v(xdut.xbias.nres)
 let vres_running = v(xrunning.nres)
 wrdata startup.dat v(clk) v(vout) v(vcm) vres vres_running v(xout)
+rusage all
 .endc
 .end
