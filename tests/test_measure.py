@@ -266,6 +266,16 @@ def test_offset_rejects_a_run_that_starts_at_its_answer():
         measure.offset_figures(waves.offset_record(0.0015, start=0.0025))
 
 
+def test_offset_start_is_the_read_before_the_first_update():
+    # a first read 592 mV away, left by the operating point's transient, is no start
+    levels = [-0.592] + waves.geometric_levels(0.0025, 0.0015, 0.25, 10)
+    with pytest.raises(MeasureError, match="starts 1 mV"):
+        measure.offset_figures(waves.offset_record(0.0015, levels=levels))
+    levels = [-0.592] + waves.geometric_levels(0.0215, 0.0015, 0.25, 10)
+    figures = measure.offset_figures(waves.offset_record(0.0015, levels=levels))
+    assert figures["start_mv"] == pytest.approx(20.0, abs=1e-3)
+
+
 def test_offset_rejects_a_wrong_loop_coefficient():
     with pytest.raises(MeasureError, match="shrink by"):
         measure.offset_figures(waves.offset_record(-0.0032, coefficient=0.7))

@@ -145,12 +145,14 @@ def geometric_levels(start, limit, coefficient, cycles):
 
 
 def offset_record(level, start=None, coefficient=None, levels=None):
-    """Held values converging from the run's start towards the offset level."""
+    """Held values converging from the run's start towards the offset level, the first
+    update after the second read as in the bench."""
     case = CASES["offset"]
     if levels is None:
-        levels = geometric_levels(case["start"] if start is None else start, level,
-                                  case["coefficient"] if coefficient is None else coefficient,
-                                  case["cycles"])
+        start = case["start"] if start is None else start
+        levels = [start] + geometric_levels(
+            start, level, case["coefficient"] if coefficient is None else coefficient,
+            case["cycles"])
     cycles = len(levels)
     time = time_axis(cycles)
     vm = held_wave(time, levels, dip_fraction=0.16, bump=0.01)

@@ -330,12 +330,14 @@ def offset_figures(wave):
     """Offset as the limit that the held values converge to from the run's start.
 
     The sequencer's first SAMPLE comes after the second read, and the update from the
-    preset state is not yet geometric, so the fit begins at OFFSET_FIT_FIRST.
+    preset state is not yet geometric, so the fit begins at OFFSET_FIT_FIRST. The start
+    is the read before the first update, since the first read can still carry the
+    transient that replaces a failed operating point.
     """
     vm = vm_of(wave)
     held = held_values(wave["time"], wave["v(clk)"], vm)[1]
     fit = settled_fit(held, OFFSET_FIT_FIRST, OFFSET_FIT_READS, "offset")
-    start = float(held[0]) - fit.limit
+    start = float(held[OFFSET_FIT_FIRST - 1]) - fit.limit
     if abs(start) < OFFSET_MIN_DISTANCE:
         raise MeasureError(f"offset: the run starts {1e3 * abs(start):.3g} mV from its limit, "
                            f"at least {1e3 * OFFSET_MIN_DISTANCE:.3g} mV expected")
