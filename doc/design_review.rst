@@ -35,7 +35,7 @@ The plan was worked through by reviewers who had only the requirements and the p
    * - DR5
      - At slow with a -20% sensor 22 of the 24 allowed updates are needed, so one lost update or an early final value fails the row.
      - serious
-     - The step is applied in the HOLD before a SAMPLE and the final value is the mean of cycles 45 to 50.
+     - The step is applied in the HOLD before a SAMPLE. The final value was first the mean of cycles 45 to 50, and is now the limit of the held values' geometric convergence over cycles 10 to 28 after the step (R26).
      - ``settling`` row at 0.8, 1.0 and 1.2 of nominal; slow and hot with a -20% sensor in ``doc/crossings.rst`` (23 cycles)
    * - DR6
      - S_R and S4a opened together, so C4 could not store the charge injected by S_R.

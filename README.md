@@ -75,11 +75,11 @@ In HOLD OTA1 follows with its own offset stored on C4 through S4a, and the elect
 | dead time between switch groups | 20 to 500 ns, S4a's delay included | `dead_time_min`, `dead_time_max` rows (`levelshift` bench) |
 | test frame | 16 half periods: FORCE for 14, then HOLD and SAMPLE | `selftest` bench |
 | precharge | the first 1 us of the HOLD after FORCE | `selftest_v1_max` and `selftest_electrodes` rows |
-| loop coefficient a | 0.25 at rest, 0.18 to 0.36 over capacitor corners, sensor ±20% and x = 0.25 | `settling` row; `loop_coefficient` row (model bench) |
+| loop coefficient a | 0.25 at rest, 0.182 to 0.36 over capacitor corners, sensor ±20% and x = 0.25 | `settling` row; `loop_coefficient` row (`coefficient` bench) |
 
 ### Self-test procedure
 
-Raise TEST with POL low; the first test frame starts at the next rising CLK edge. Vm moves towards the shifted value by about a quarter of the remaining distance each frame, so the tester reads the held Vm in the last HOLD of a few frames and takes the limit of their geometric convergence. Then the same with POL high. Each shift must lie within 15% of the sensor model's prediction for the measured VDD, about 17 mV at 3.3 V, scaling with VDD squared. The datasheet gives the steps, the frames to read and the pass windows.
+The tester reads Vm at rest as the mean of four reads, raises TEST with POL low, waits 24 test frames (6 ms), and takes the mean of the reads in the last HOLD of frames 24 to 27; the shift is the difference. The same follows with POL high. Each shift must lie within 15% of the sensor model's prediction for the measured VDD, about 17 mV at 3.3 V, scaling with VDD squared. Waiting for (1 - a)^24 to be small and averaging keeps the read noise of VOUT (about 88 uV rms a read) from being multiplied, as a fit of the frames' geometric convergence with a free ratio would multiply it. The whole procedure takes 520 clock periods (16.25 ms) for both polarities. The datasheet gives the steps and the pass windows, and the `tester` bench runs the procedure on the loop model with the noise estimate's read and loop noise (`tester_spread` row, at most 2% of the shift). Only the benches, whose transients carry no device noise, read the shift by extrapolating the frames' convergence.
 
 ### Supply sequence
 
@@ -115,7 +115,10 @@ The sequencer runs in ngspice as an Icarus model through d_cosim (`benches/seque
 |---|---|---|
 | loop model | `rtl/loop_model.sv`, `rtl/loop_model_top.sv` | real-number SystemVerilog, one update Vm(k) = (1 - l) Vm(k-1) + a (x Vo - Vm(k-1)) + e per SAMPLE request of the sequencer, with the self-test pull after FORCE |
 | model bench | `watcap/model.py`, `benches/model/` | takes a from the capacitors of the netlist and OTA1's settling, l from OTA2's DC gain and e from OTA2's offset and the switches' injection, in block runs at the corner; runs the whole loop at x = 0.25 on transistors and the model in Icarus, and prints their difference |
+| coefficient bench | `watcap/model.py` | the model bench's block runs alone, which print a, l and e for the `loop_coefficient` row and the planted C4 fault |
+| tester bench | `watcap/tester.py`, `rtl/tester_tb.sv` | the datasheet's self-test procedure on 2,000 seeded nominal parts of the loop model in Icarus, with the noise estimate's read and loop noise; prints the shift's spread against the shift and the share of parts outside the window |
 | noise bench | `watcap/noise.py`, `benches/noise/` | an estimate: `.noise` of the analog path held in HOLD and in SAMPLE, with 1 GOhm noiseless DC paths across Cf and C3 (R17), sampled kT/C terms, aliased into 16 kHz and carried to Vm at 10 Hz by the loop's transfer; each operating point is printed beside a driven transient |
+| ngspice runner | `watcap/spice.py` | fills and runs the decks of the model and noise benches, links the sequencer's program into each run folder under a lower-case name, and refuses a failed, stopped or incomplete run |
 | sequencer testbench | `rtl/sequencer_tb.sv` | self-checking, with the loop model: one-hot requests, frame timing, TEST and POL at frame boundaries, reset during FORCE, Vm following x and the self-test shift in the sign of POL |
 | reset test | `rtl/sequencer_reset_tb.sv` | counts outputs unknown after reset from unknown inputs |
 | sequencer flow | `tools/sequencer_flow.py`, `flow/` | the kit's stock OpenROAD flow on sg13g2_stdcell, slow and fast Liberty, 5% derate; prints setup and hold slack and routing violations |
