@@ -68,6 +68,8 @@ compose want_fp values 0 0 0 1 1 0 0 0 0 0
 compose want_fn values 0 0 0 0 0 0 0 1 1 0
 compose want_m values 0 0 0 1 0 0 0 1 0 0
 compose want_mc values 0 0 0 0 1 0 0 0 1 0
+* MB low closes the strong S_M
+compose want_mb values 1 1 1 0 1 1 1 0 1 1
 let k = 0
 while k < 10
   let tk = times[k]
@@ -79,15 +81,16 @@ while k < 10
   meas tran sfn find v(fn) at=$&tk
   meas tran sm find v(m) at=$&tk
   meas tran smc find v(mc) at=$&tk
+  meas tran smb find v(mb) at=$&tk
   let errors = errors + ((sr gt th) ne want_r[k]) + ((sa gt th) ne want_a[k]) + ((seo gt th) ne want_eo[k]) + ((sb gt th) ne want_b[k])
-  let errors = errors + ((sfp gt th) ne want_fp[k]) + ((sfn gt th) ne want_fn[k]) + ((sm gt th) ne want_m[k]) + ((smc gt th) ne want_mc[k])
+  let errors = errors + ((sfp gt th) ne want_fp[k]) + ((sfn gt th) ne want_fn[k]) + ((sm gt th) ne want_m[k]) + ((smc gt th) ne want_mc[k]) + ((smb gt th) ne want_mb[k])
   let k = k + 1
 end
 
 * exclusive groups closed together
 let ov = ((v(eo) gt th) and (v(b) gt th)) + ((v(eo) gt th) and (v(fp) gt th)) + ((v(eo) gt th) and (v(fn) gt th))
 let ov = ov + ((v(b) gt th) and (v(fp) gt th)) + ((v(b) gt th) and (v(fn) gt th)) + ((v(fp) gt th) and (v(fn) gt th))
-let ov = ov + ((v(m) gt th) and (v(mc) gt th)) + ((v(a) gt th) and (v(b) gt th))
+let ov = ov + ((v(m) gt th) and (v(mc) gt th)) + ((v(a) gt th) and (v(b) gt th)) + ((v(mb) lt th) and (v(mc) gt th))
 meas tran overlap max ov from=1u to=100u
 
 * dead times around the sample and force edges
@@ -102,10 +105,13 @@ meas tran eo_open2 when v(eo)=th fall=2
 meas tran fp_close when v(fp)=th rise=1
 meas tran m_open when v(m)=th fall=1
 meas tran mc_close when v(mc)=th rise=1
+meas tran mb_open when v(mb)=th rise=1
+meas tran m_close when v(m)=th rise=1
+meas tran mb_close when v(mb)=th fall=1
 meas tran mc_open when v(mc)=th fall=1
 meas tran fp_open when v(fp)=th fall=1
 meas tran eo_close2 when v(eo)=th rise=2
-let gaps = vector(8)
+let gaps = vector(9)
 let gaps[0] = a_open - r_open
 let gaps[1] = eo_open - a_open
 let gaps[2] = b_close - eo_open
@@ -114,10 +120,12 @@ let gaps[4] = r_close - eo_close
 let gaps[5] = fp_close - eo_open2
 let gaps[6] = mc_close - m_open
 let gaps[7] = eo_close2 - fp_open
+let gaps[8] = mc_close - mb_open
 let dead_min = 1e9*minimum(gaps)
 let dead_max = 1e9*maximum(gaps)
 let s4a_delay = 1e9*gaps[0]
 let precharge = 1e6*(mc_open - mc_close)
+let strong_delay = 1e9*(mb_close - m_close)
 
 meas tran off_fast_max max v(off_fast) from=10u to=100u
 meas tran off_slow_max max v(off_slow) from=90u to=100u
@@ -129,6 +137,7 @@ echo "dead_time_min_ns = $&dead_min"
 echo "dead_time_max_ns = $&dead_max"
 echo "s4a_delay_ns = $&s4a_delay"
 echo "precharge_us = $&precharge"
+echo "strong_sm_delay_ns = $&strong_delay"
 echo "ls_off_high = $&ls_off"
 .endc
 .end

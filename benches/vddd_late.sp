@@ -26,10 +26,11 @@ xcontrol vdd 0 vddd clk rst_n test pol ib1 r rb a ab b bb eo eob fp fpb fn fnb m
 .control
 set num_threads=1
 set xtrtol=5
-save v(vdd) v(vddd) v(r) v(a) v(b) v(eo) v(fp) v(fn) v(m) v(mc)
+save v(vdd) v(vddd) v(r) v(a) v(b) v(eo) v(fp) v(fn) v(m) v(mb) v(mc)
 save v(xcontrol.holdh) v(xcontrol.holdhb) v(xcontrol.sampleh) v(xcontrol.samplehb)
 save v(xcontrol.forceph) v(xcontrol.forcephb) v(xcontrol.forcenh) v(xcontrol.forcenhb)
-tran 50n 1.2m 0 200n uic
+* no analog loop here, so the step may grow to 1 us between clock edges
+tran 50n 1.2m 0 1u uic
 meas tran vdd_end find v(vdd) at=1.19m
 let th = vdd_end/2
 
@@ -47,12 +48,13 @@ meas tran open_max2 max v(fn) from=30u to=1m
 meas tran open_max3 max v(b) from=30u to=1m
 meas tran open_max4 max v(m) from=30u to=1m
 meas tran open_max5 max v(mc) from=30u to=1m
+meas tran open_min6 min v(mb) from=30u to=1m
 meas tran closed_min min v(eo) from=30u to=1m
 meas tran closed_min2 min v(r) from=30u to=1m
 meas tran closed_min3 min v(a) from=30u to=1m
 let early_errors = (out_max gt th) + (out_max2 gt th) + (out_max3 gt th) + (out_max4 gt th)
 let early_errors = early_errors + (outb_min lt th) + (outb_min2 lt th) + (outb_min3 lt th) + (outb_min4 lt th)
-let early_errors = early_errors + (open_max gt th) + (open_max2 gt th) + (open_max3 gt th) + (open_max4 gt th) + (open_max5 gt th)
+let early_errors = early_errors + (open_max gt th) + (open_max2 gt th) + (open_max3 gt th) + (open_max4 gt th) + (open_max5 gt th) + (open_min6 lt th)
 let early_errors = early_errors + (closed_min lt th) + (closed_min2 lt th) + (closed_min3 lt th)
 
 * then normal start: the first SAMPLE within two cycles of vddd reaching 1.08 V, and

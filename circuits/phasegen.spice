@@ -1,177 +1,120 @@
-* Every gate is an inverter or a nand. Series pmos with different gates stopped the
-* simulator at the sample edge (impact ionisation of the stacked devices).
-
-.subckt phasegen_inv VDD VSS IN OUT
-* minimum devices, pmos doubled for equal edges
-XMN OUT IN VSS VSS sg13_hv_nmos w=0.3u l=0.45u
-XMP OUT IN VDD VDD sg13_hv_pmos w=0.6u l=0.45u
-.ends phasegen_inv
-
-.subckt phasegen_nand2 VDD VSS A B OUT
-XMNA n1 A VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-XMNB OUT B n1 VSS sg13_hv_nmos w=0.6u l=0.45u
-XMPA OUT A VDD VDD sg13_hv_pmos w=0.6u l=0.45u
-XMPB OUT B VDD VDD sg13_hv_pmos w=0.6u l=0.45u
-XCW_n1 n1 VSS cparasitic c=0.5f
-.ends phasegen_nand2
-
-.subckt phasegen_nand4 VDD VSS A B C D OUT
-XMNA n1 A VSS VSS sg13_hv_nmos w=1.2u l=0.45u
-XMNB n2 B n1 VSS sg13_hv_nmos w=1.2u l=0.45u
-XMNC n3 C n2 VSS sg13_hv_nmos w=1.2u l=0.45u
-XMND OUT D n3 VSS sg13_hv_nmos w=1.2u l=0.45u
-XMPA OUT A VDD VDD sg13_hv_pmos w=0.6u l=0.45u
-XMPB OUT B VDD VDD sg13_hv_pmos w=0.6u l=0.45u
-XMPC OUT C VDD VDD sg13_hv_pmos w=0.6u l=0.45u
-XMPD OUT D VDD VDD sg13_hv_pmos w=0.6u l=0.45u
-XCW_n1 n1 VSS cparasitic c=0.5f
-XCW_n2 n2 VSS cparasitic c=0.5f
-XCW_n3 n3 VSS cparasitic c=0.5f
-.ends phasegen_nand4
-
-.subckt phasegen_nand5 VDD VSS A B C D E OUT
-XMNA n1 A VSS VSS sg13_hv_nmos w=1.5u l=0.45u
-XMNB n2 B n1 VSS sg13_hv_nmos w=1.5u l=0.45u
-XMNC n3 C n2 VSS sg13_hv_nmos w=1.5u l=0.45u
-XMND n4 D n3 VSS sg13_hv_nmos w=1.5u l=0.45u
-XMNE OUT E n4 VSS sg13_hv_nmos w=1.5u l=0.45u
-XMPA OUT A VDD VDD sg13_hv_pmos w=0.6u l=0.45u
-XMPB OUT B VDD VDD sg13_hv_pmos w=0.6u l=0.45u
-XMPC OUT C VDD VDD sg13_hv_pmos w=0.6u l=0.45u
-XMPD OUT D VDD VDD sg13_hv_pmos w=0.6u l=0.45u
-XMPE OUT E VDD VDD sg13_hv_pmos w=0.6u l=0.45u
-XCW_n1 n1 VSS cparasitic c=0.5f
-XCW_n2 n2 VSS cparasitic c=0.5f
-XCW_n3 n3 VSS cparasitic c=0.5f
-XCW_n4 n4 VSS cparasitic c=0.5f
-.ends phasegen_nand5
-
-* Delayed and: the long nmos stack discharges SLOW, so OUT rises late and falls at
-* once. SLOW itself is the slow complement and may drive another delay's input.
-.subckt phasegen_delay VDD VSS IN OUT SLOW c=0.4p
-* 0.3u x 10u sinks about 10 uA, 0.4 pF to mid-rail in 70 ns
-XMN SLOW IN VSS VSS sg13_hv_nmos w=0.3u l=10u
-XMP SLOW IN VDD VDD sg13_hv_pmos w=1u l=0.45u
-XC SLOW VSS cap_cmim w={sqrt(c/1.5e-3)} l={sqrt(c/1.5e-3)}
-XCW_in IN VSS cparasitic c=2f
-* long channel limits crossover current on the slow ramp
-XON OUT SLOW VSS VSS sg13_hv_nmos w=0.3u l=1u
-XOP OUT SLOW VDD VDD sg13_hv_pmos w=0.6u l=1u
-.ends phasegen_delay
-
-.subckt phasegen_delay2 VDD VSS A B OUT SLOW c=0.2p
-* two 10u devices in series sink about 5 uA, 0.2 pF to mid-rail in 70 ns
-XMNA n1 A VSS VSS sg13_hv_nmos w=0.3u l=10u
-XMNB SLOW B n1 VSS sg13_hv_nmos w=0.3u l=10u
-XMPA SLOW A VDD VDD sg13_hv_pmos w=1u l=0.45u
-XMPB SLOW B VDD VDD sg13_hv_pmos w=1u l=0.45u
-XC SLOW VSS cap_cmim w={sqrt(c/1.5e-3)} l={sqrt(c/1.5e-3)}
-XCW_n1 n1 VSS cparasitic c=1f
-XON OUT SLOW VSS VSS sg13_hv_nmos w=0.3u l=1u
-XOP OUT SLOW VDD VDD sg13_hv_pmos w=0.6u l=1u
-.ends phasegen_delay2
-
-.subckt phasegen_delay3 VDD VSS A B C OUT SLOW c=0.13p
-* three 10u devices in series sink about 3.3 uA, 0.13 pF to mid-rail in 70 ns
-XMNA n1 A VSS VSS sg13_hv_nmos w=0.3u l=10u
-XMNB n2 B n1 VSS sg13_hv_nmos w=0.3u l=10u
-XMNC SLOW C n2 VSS sg13_hv_nmos w=0.3u l=10u
-XMPA SLOW A VDD VDD sg13_hv_pmos w=1u l=0.45u
-XMPB SLOW B VDD VDD sg13_hv_pmos w=1u l=0.45u
-XMPC SLOW C VDD VDD sg13_hv_pmos w=1u l=0.45u
-XC SLOW VSS cap_cmim w={sqrt(c/1.5e-3)} l={sqrt(c/1.5e-3)}
-XCW_n1 n1 VSS cparasitic c=1f
-XCW_n2 n2 VSS cparasitic c=1f
-XON OUT SLOW VSS VSS sg13_hv_nmos w=0.3u l=1u
-XOP OUT SLOW VDD VDD sg13_hv_pmos w=0.6u l=1u
-.ends phasegen_delay3
-
-* held request: OUT rises about 1 us after IN and falls at once
-.subckt phasegen_hold VDD VSS IN OUT SLOW
-* four 10u devices in series sink about 2.5 uA, 1.8 pF to mid-rail in 1.2 us
-XMNA n1 IN VSS VSS sg13_hv_nmos w=0.3u l=10u
-XMNB n2 IN n1 VSS sg13_hv_nmos w=0.3u l=10u
-XMNC n3 IN n2 VSS sg13_hv_nmos w=0.3u l=10u
-XMND SLOW IN n3 VSS sg13_hv_nmos w=0.3u l=10u
-XMP SLOW IN VDD VDD sg13_hv_pmos w=1u l=0.45u
-XC SLOW VSS cap_cmim w=34.6u l=34.6u
-XCW_n1 n1 VSS cparasitic c=1f
-XCW_n2 n2 VSS cparasitic c=1f
-XCW_n3 n3 VSS cparasitic c=1f
-XON OUT SLOW VSS VSS sg13_hv_nmos w=0.3u l=1u
-XOP OUT SLOW VDD VDD sg13_hv_pmos w=0.6u l=1u
-.ends phasegen_hold
-
-* switch drive: delayed close, immediate open, complement one gate later
-.subckt phasegen_switch VDD VSS IN X XB c=0.4p
-xdelay VDD VSS IN X slow phasegen_delay c={c}
-xbar VDD VSS X XB phasegen_inv
-.ends phasegen_switch
-
-.subckt phasegen_switch2 VDD VSS A B X XB c=0.2p
-xdelay VDD VSS A B X slow phasegen_delay2 c={c}
-xbar VDD VSS X XB phasegen_inv
-.ends phasegen_switch2
-
-.subckt phasegen_switch3 VDD VSS A B C X XB c=0.13p
-xdelay VDD VSS A B C X slow phasegen_delay3 c={c}
-xbar VDD VSS X XB phasegen_inv
-.ends phasegen_switch3
-
 .subckt phasegen VDD VSS HOLD HOLDB SAMPLE SAMPLEB FORCEP FORCEPB FORCEN FORCENB R RB A AB B BB EO EOB FP FPB FN FNB M MB MC MCB
 
-* request decode, anything but one valid request is hold
-xdecs VDD VSS SAMPLE HOLDB FORCEPB FORCENB heldb sample_gob phasegen_nand5
-xdecp VDD VSS FORCEP HOLDB SAMPLEB FORCENB forcep_validb phasegen_nand4
-xdecn VDD VSS FORCEN HOLDB SAMPLEB FORCEPB forcen_validb phasegen_nand4
-xforce VDD VSS forcep_validb forcen_validb force phasegen_nand2
+* sample decode
+XSN1 sample_b SAMPLE s1 VSS sg13_hv_nmos w=0.3u l=2u
+XSN2 s1 HOLDB s2 VSS sg13_hv_nmos w=0.3u l=2u
+XSN3 s2 FORCEPB s3 VSS sg13_hv_nmos w=0.3u l=2u
+XSN4 s3 FORCENB VSS VSS sg13_hv_nmos w=0.3u l=2u
+XSP1 sample_b SAMPLE VDD VDD sg13_hv_pmos w=0.3u l=4u
+XSP2 sample_b HOLDB VDD VDD sg13_hv_pmos w=0.3u l=4u
+XSP3 sample_b FORCEPB VDD VDD sg13_hv_pmos w=0.3u l=4u
+XSP4 sample_b FORCENB VDD VDD sg13_hv_pmos w=0.3u l=4u
 
-* polarity held 1 us past the end of force, for the precharge
-xheldp VDD VSS forcep_validb forcep_heldb forcep_slow phasegen_hold
-xheldn VDD VSS forcen_validb forcen_heldb forcen_slow phasegen_hold
-xheldpi VDD VSS forcep_heldb forcep_held phasegen_inv
-xheldni VDD VSS forcen_heldb forcen_held phasegen_inv
-xheld VDD VSS forcep_heldb forcen_heldb held phasegen_nand2
-xheldb VDD VSS held heldb phasegen_inv
+* s4a delay, then a ramp that the later switches read in turn
+XDP delay sample_b VDD VDD sg13_hv_pmos w=0.3u l=10u
+XDN delay sample_b VSS VSS sg13_hv_nmos w=0.3u l=2u
+XDC delay VSS cap_cmim w=15u l=15u
+XQP ramp delay VDD VDD sg13_hv_pmos w=0.6u l=6u
+XQN ramp delay VSS VSS sg13_hv_nmos w=0.3u l=4u
+XQC ramp VSS cap_cmim w=18u l=18u
 
-* Sample side: s_r opens, about 270 ns later s4a, then the electrodes leave vout, then s4b
-* and the references close. EO takes the slow node of the last stage, so the
-* electrodes leave early in its ramp, ahead of s4b.
-xsample VDD VSS sample_gob sample_go phasegen_inv
-xsamplea VDD VSS sample_go sample_a sample_aslow phasegen_delay c=1.4p
-xsampleab VDD VSS sample_a sample_ab phasegen_inv
-xsamplee VDD VSS sample_a sample_e sample_eb phasegen_delay c=0.8p
+* ramp thresholds, highest first: s4a, electrodes off vout, s4b and references
+XAP AB ramp VDD VDD sg13_hv_pmos w=3u l=1u
+XAN AB ramp VSS VSS sg13_hv_nmos w=0.3u l=10u
+XEP1 EOB ramp VDD VDD sg13_hv_pmos w=0.3u l=2u
+XEP2 EOB hold_p VDD VDD sg13_hv_pmos w=1u l=1u
+XEP3 EOB hold_n VDD VDD sg13_hv_pmos w=1u l=1u
+XEP4 EOB decode_p VDD VDD sg13_hv_pmos w=0.3u l=1u
+XEP5 EOB decode_n VDD VDD sg13_hv_pmos w=0.3u l=1u
+XEN1 EOB ramp e1 VSS sg13_hv_nmos w=0.3u l=4u
+XEN2 e1 hold_p e2 VSS sg13_hv_nmos w=1u l=0.45u
+XEN3 e2 hold_n e3 VSS sg13_hv_nmos w=1u l=0.45u
+XEN4 e3 decode_p e4 VSS sg13_hv_nmos w=1u l=0.45u
+XEN5 e4 decode_n VSS VSS sg13_hv_nmos w=1u l=0.45u
+XBP B ramp VDD VDD sg13_hv_pmos w=0.3u l=10u
+XBN B ramp VSS VSS sg13_hv_nmos w=2u l=1u
 
-* switches, hold side closing in reverse order
-xswr VDD VSS sample_gob R RB phasegen_switch c=0.8p
-xswa VDD VSS sample_ab A AB phasegen_switch c=0.8p
-xswb VDD VSS sample_e B BB phasegen_switch c=0.2p
-xsweo VDD VSS sample_eb heldb EO EOB phasegen_switch2
+* s_r opens with the request and closes after s4a
+XRP1 RB sample_b VDD VDD sg13_hv_pmos w=0.6u l=4u
+XRP2 RB A VDD VDD sg13_hv_pmos w=0.6u l=4u
+XRN1 RB sample_b r1 VSS sg13_hv_nmos w=0.6u l=4u
+XRN2 r1 A VSS VSS sg13_hv_nmos w=0.6u l=4u
 
-* force and precharge, the two polarities lock each other out
-xswfp VDD VSS forcep_held forcen_heldb FP FPB phasegen_switch2
-xswfn VDD VSS forcen_held forcep_heldb FN FNB phasegen_switch2
-* s_m is a single nmos, so its complement is the slow node
-xswm VDD VSS force M MB phasegen_delay
-xswmc VDD VSS held forcep_validb forcen_validb MC MCB phasegen_switch3
+* complements
+XRBP R RB VDD VDD sg13_hv_pmos w=0.6u l=4u
+XRBN R RB VSS VSS sg13_hv_nmos w=0.3u l=4u
+XABP A AB VDD VDD sg13_hv_pmos w=0.6u l=4u
+XABN A AB VSS VSS sg13_hv_nmos w=0.3u l=4u
+XEOP EO EOB VDD VDD sg13_hv_pmos w=0.6u l=4u
+XEON EO EOB VSS VSS sg13_hv_nmos w=0.3u l=4u
+XBBP BB B VDD VDD sg13_hv_pmos w=0.6u l=4u
+XBBN BB B VSS VSS sg13_hv_nmos w=0.3u l=4u
 
-* wire loads
-XCW_sample_gob sample_gob VSS cparasitic c=3f
-XCW_forcep_validb forcep_validb VSS cparasitic c=3f
-XCW_forcen_validb forcen_validb VSS cparasitic c=3f
-XCW_force force VSS cparasitic c=3f
-XCW_forcep_heldb forcep_heldb VSS cparasitic c=3f
-XCW_forcen_heldb forcen_heldb VSS cparasitic c=3f
-XCW_forcep_held forcep_held VSS cparasitic c=3f
-XCW_forcen_held forcen_held VSS cparasitic c=3f
-XCW_forcep_slow forcep_slow VSS cparasitic c=3f
-XCW_forcen_slow forcen_slow VSS cparasitic c=3f
-XCW_held held VSS cparasitic c=3f
-XCW_heldb heldb VSS cparasitic c=3f
-XCW_sample_go sample_go VSS cparasitic c=3f
-XCW_sample_a sample_a VSS cparasitic c=3f
-XCW_sample_aslow sample_aslow VSS cparasitic c=3f
-XCW_sample_ab sample_ab VSS cparasitic c=3f
-XCW_sample_e sample_e VSS cparasitic c=3f
-XCW_sample_eb sample_eb VSS cparasitic c=3f
+* force decodes
+XPN1 decode_p FORCEP p1 VSS sg13_hv_nmos w=0.3u l=2u
+XPN2 p1 HOLDB p2 VSS sg13_hv_nmos w=0.3u l=2u
+XPN3 p2 SAMPLEB p3 VSS sg13_hv_nmos w=0.3u l=2u
+XPN4 p3 FORCENB VSS VSS sg13_hv_nmos w=0.3u l=2u
+XPP1 decode_p FORCEP VDD VDD sg13_hv_pmos w=0.3u l=10u
+XPP2 decode_p HOLDB VDD VDD sg13_hv_pmos w=0.3u l=10u
+XPP3 decode_p SAMPLEB VDD VDD sg13_hv_pmos w=0.3u l=10u
+XPP4 decode_p FORCENB VDD VDD sg13_hv_pmos w=0.3u l=10u
+XNN1 decode_n FORCEN n1 VSS sg13_hv_nmos w=0.3u l=2u
+XNN2 n1 HOLDB n2 VSS sg13_hv_nmos w=0.3u l=2u
+XNN3 n2 SAMPLEB n3 VSS sg13_hv_nmos w=0.3u l=2u
+XNN4 n3 FORCEPB VSS VSS sg13_hv_nmos w=0.3u l=2u
+XNP1 decode_n FORCEN VDD VDD sg13_hv_pmos w=0.3u l=10u
+XNP2 decode_n HOLDB VDD VDD sg13_hv_pmos w=0.3u l=10u
+XNP3 decode_n SAMPLEB VDD VDD sg13_hv_pmos w=0.3u l=10u
+XNP4 decode_n FORCEPB VDD VDD sg13_hv_pmos w=0.3u l=10u
+XPC decode_p VSS cap_cmim w=12u l=12u
+XNC decode_n VSS cap_cmim w=12u l=12u
+
+* each polarity held low for the precharge, the other polarity's hold pulls it back up
+XPVP valid_p decode_p VDD VDD sg13_hv_pmos w=0.6u l=1u
+XPVN valid_p decode_p VSS VSS sg13_hv_nmos w=0.3u l=1u
+XPHN hold_p valid_p VSS VSS sg13_hv_nmos w=0.6u l=10u
+XPHP hold_p valid_p VDD VDD sg13_hv_pmos w=0.3u l=10u
+XPHL hold_p hold_n VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+XPHC hold_p VSS cap_cmim w=34u l=34u
+XNVP valid_n decode_n VDD VDD sg13_hv_pmos w=0.6u l=1u
+XNVN valid_n decode_n VSS VSS sg13_hv_nmos w=0.3u l=1u
+XNHN hold_n valid_n VSS VSS sg13_hv_nmos w=0.6u l=10u
+XNHP hold_n valid_n VDD VDD sg13_hv_pmos w=0.3u l=10u
+XNHL hold_n hold_p VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+XNHC hold_n VSS cap_cmim w=34u l=34u
+
+* force switches below the electrodes' threshold on the hold
+XFPP FP hold_p VDD VDD sg13_hv_pmos w=0.6u l=1u
+XFPN FP hold_p VSS VSS sg13_hv_nmos w=1u l=1u
+XFBP FPB FP VDD VDD sg13_hv_pmos w=0.6u l=1u
+XFBN FPB FP VSS VSS sg13_hv_nmos w=0.3u l=1u
+XFNP FN hold_n VDD VDD sg13_hv_pmos w=0.6u l=1u
+XFNN FN hold_n VSS VSS sg13_hv_nmos w=1u l=1u
+XFNBP FNB FN VDD VDD sg13_hv_pmos w=0.6u l=1u
+XFNBN FNB FN VSS VSS sg13_hv_nmos w=0.3u l=1u
+
+* s_m follows the closed force switch while a force is requested
+XMP1 M decode_p FP VDD sg13_hv_pmos w=0.3u l=1u
+XMP2 M decode_n FN VDD sg13_hv_pmos w=0.3u l=1u
+XMN1 M decode_p m1 VSS sg13_hv_nmos w=0.3u l=0.45u
+XMN2 m1 decode_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+* strong s_m later, open at once
+XMBP MB M VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+XMBN MB M mb1 VSS sg13_hv_nmos w=0.3u l=10u
+XMBN2 mb1 M VSS VSS sg13_hv_nmos w=0.3u l=10u
+XMBC MB VSS cap_cmim w=19u l=19u
+
+* precharge: a hold without a force or a sample
+XCP1 MCB EOB VDD VDD sg13_hv_pmos w=0.3u l=1u
+XCP2 MCB R VDD VDD sg13_hv_pmos w=0.3u l=1u
+XCP3 MCB decode_p VDD VDD sg13_hv_pmos w=1u l=0.45u
+XCP4 MCB decode_n VDD VDD sg13_hv_pmos w=1u l=0.45u
+XCN1 MCB decode_p c1 VSS sg13_hv_nmos w=0.3u l=2u
+XCN2 c1 decode_n c2 VSS sg13_hv_nmos w=0.3u l=2u
+XCN3 c2 EOB c3 VSS sg13_hv_nmos w=1u l=0.45u
+XCN4 c3 R VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMCP MC MCB VDD VDD sg13_hv_pmos w=0.6u l=1u
+XMCN MC MCB VSS VSS sg13_hv_nmos w=0.3u l=1u
+
 .ends phasegen
