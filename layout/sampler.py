@@ -4,6 +4,8 @@ import gdstk
 
 # switches that another sizing may change, width and length in um
 S_M = (0.3, 1.0)
+S_M_STRONG = (2.0, 0.45)
+S_M_INVERTER = (0.3, 1.0)
 S_MC_N = (0.6, 0.5)
 S_MC_P = (2.0, 0.5)
 
@@ -225,14 +227,17 @@ def below(sd_count):
 
 
 def switch_plan(x):
-    """Left edges of the switches from x on, with room for wells and S_M's source strap."""
+    """Left edges of the switches from x on, with room for wells and S_M's source strap. Each
+    entry joins `drain` to `source` under `gate`; the strong S_M's inverter drives net ms."""
     plan = []
-    for kind, (w, l), gate, other in (("n", S_MC_N, "MC", "VCM"), ("p", S_MC_P, "MCB", "VCM"),
-                                      ("n", S_M, "M", "VSS"), ("n", S_R_N, "R", "V1"),
-                                      ("p", S_R_P, "RB", "V1")):
+    for kind, (w, l), gate, source, drain in (("n", S_MC_N, "MC", "VCM", "PM"), ("p", S_MC_P, "MCB", "VCM", "PM"),
+                                              ("n", S_M, "M", "VSS", "PM"), ("n", S_M_STRONG, "ms", "VSS", "PM"),
+                                              ("n", S_M_INVERTER, "MB", "VSS", "ms"),
+                                              ("p", S_M_INVERTER, "MB", "VDD", "ms"),
+                                              ("n", S_R_N, "R", "V1", "PM"), ("p", S_R_P, "RB", "V1", "PM")):
         if plan:
             x += 1.6 if kind != plan[-1][0] else 0.6
-        plan.append((kind, w, l, gate, other, x))
+        plan.append((kind, w, l, gate, source, drain, x))
         x += 2 * SD + l + (1.0 if gate == "M" else 0.0)
     return plan, x
 
@@ -390,33 +395,45 @@ def draw():
 
     # switches above the PM wire: S_MC and S_M at the OTA end, S_R next to C3
     y_sw = 34.0
-    y_ntap = y_sw + max(w for _, w, _, _, _, _ in plan) + 1.9
+    y_ntap = y_sw + max(entry[1] for entry in plan) + 1.9
+    x_start = plan[0][6]
+    x_vss2 = next(x + 2 * SD + l for _, _, l, gate, _, _, x in plan if gate == "M") + 0.35
+    x_inverter = next(x for kind, _, _, gate, _, _, x in plan if gate == "MB" and kind == "n")
+    x_ms = x_inverter - 0.3
     rows = {}
-    for kind, w, l, gate, other, x in plan:
+    for kind, w, l, gate, source, drain, x in plan:
         x1 = x + 2 * SD + l
-        reach = {"PM": (plan[0][5], plan_end), "VCM": (x_vcm, x1), "VSS": (x, x1 + 0.5),
-                 "V1": (x, plan_end + 0.6)}
-        rows[gate] = Row(kind, x, y_sw, w, l, ["PM", other], [gate], [gate], [other, "PM"],
-                         reach=reach)
+        reach = {"PM": (x_start, plan_end), "VCM": (x_vcm, x1), "VSS": (min(x, x_vss2 - 0.2), x1 + 0.5),
+                 "V1": (x, plan_end + 0.6), "ms": (min(x, x_ms - 0.2), max(x1, x_ms + 0.2)),
+                 "MB": (x_inverter, x1)}
+        sd_buses = [source, "PM"] if drain == "PM" else [source, "PM", drain]
+        name = gate if drain == "PM" else gate + kind
+        rows[name] = Row(kind, x, y_sw, w, l, [drain, source], [gate], [gate], sd_buses, reach=reach)
         if kind == "p":
             rect("nwell", x - 0.7, y_sw - 0.7, x1 + 0.7, y_ntap + 1.0)
             strip_tap("n", x, x1, y_ntap)
             via("metal1", "metal3", x + 0.15, y_ntap)
             vline("metal3", x + 0.15, y_ntap, height - 1.1)
-    tap_sw = strip_tap("p", plan[0][5], plan_end + 0.6, y_ntap + 2.0)
+            if source == "VDD":
+                via("metal2", "metal3", x + 0.15, rows[name].bus("VDD"))
+                vline("metal3", x + 0.15, rows[name].bus("VDD"), y_ntap)
+    tap_sw = strip_tap("p", x_start, plan_end + 0.6, y_ntap + 2.0)
     pm_bus = rows["M"].bus("PM")
 
     # control lines run up, away from PM, to their labels
-    for gate, row in rows.items():
+    for name, row in rows.items():
+        gate = next(iter(row.gates))
+        if gate == "ms" or name == "MBp":
+            continue
         x = row.gates[gate][0]
         trunk(x, row.bus(gate))
         vline("metal3", x, row.bus(gate), 60.5)
         label("metal3", gate, x, 60.0)
-    vline("metal3", plan_end + 0.4, 58.0, 60.5)
-    label("metal3", "MB", plan_end + 0.4, 60.0)
+
+    # the strong S_M's gate from its inverter, in the gap beside them
+    trunk(x_ms, rows["MBn"].bus("ms"), rows["ms"].bus("ms"))
 
     # S_M's source strap, which also ties the switch substrate strip and the PM shields
-    x_vss2 = rows["M"].x1 + 0.35
     trunk(x_vss2, rows["M"].bus("VSS"))
     via("metal1", "metal3", x_vss2, tap_sw)
     vline("metal3", x_vss2, y_pm - 1.2, height - 3.6)
@@ -428,7 +445,8 @@ def draw():
 
     # PM wire: switch straps down onto a shielded metal4 line that ends under C3's top plate arm
     for row in rows.values():
-        trunk(row.strips["PM"][0], pm_bus, join=y_pm)
+        if "PM" in row.strips:
+            trunk(row.strips["PM"][0], pm_bus, join=y_pm)
     hline("metal4", y_pm, x_pm, x_island)
     via("metal4", "topmetal1", x_island, y_pm)
     label("metal4", "PM", x_pm + 1.0, y_pm)
