@@ -223,3 +223,50 @@ def test_bench_copies_match_their_block(bench):
     copy = instance_sizes(parse_netlist((ROOT / "benches" / bench).read_text())[""][1], names)
     assert sorted(block) == sorted(names)
     assert copy == block
+
+
+# SPICE folds case, so an internal node spelled like a port in other case is that port
+
+def port_case_clashes(path):
+    """Nodes of each subcircuit that equal one of its ports only when case is ignored."""
+    found = []
+    ports = {}
+    current = None
+    for line in logical_lines(Path(path).read_text()):
+        positional, _ = split_instance(line)
+        lowered = line.lower()
+        if lowered.startswith(".subckt"):
+            current = positional[1]
+            ports = {port.lower(): port for port in positional[2:]}
+        elif lowered.startswith(".ends"):
+            current = None
+        elif current and lowered[0] == "x":
+            for node in positional[1:-1]:
+                port = ports.get(node.lower())
+                if port is not None and node != port:
+                    found.append(f"{current}.{positional[0]}: {node} is port {port}")
+    return found
+
+
+def test_case_check_finds_a_node_named_like_a_port(tmp_path):
+    netlist = tmp_path / "clash.spice"
+    netlist.write_text(".subckt gate VDD VSS SAMPLE OUT\nXMN sample A VSS VSS sg13_hv_nmos w=1u l=1u\n"
+                       "XMP OUT SAMPLE VDD VDD sg13_hv_pmos w=1u l=1u\n.ends gate\n")
+    assert port_case_clashes(netlist) == ["gate.XMN: sample is port SAMPLE"]
+
+
+def test_case_check_passes_ports_spelled_as_declared(tmp_path):
+    netlist = tmp_path / "clean.spice"
+    netlist.write_text(".subckt gate VDD VSS SAMPLE OUT\nXMN sample_b SAMPLE VSS VSS sg13_hv_nmos w=1u l=1u\n"
+                       "XMP OUT sample_b VDD VDD sg13_hv_pmos w=1u l=1u\n.ends gate\n")
+    assert port_case_clashes(netlist) == []
+
+
+def test_case_check_rejects_a_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        port_case_clashes(tmp_path / "missing.spice")
+
+
+@pytest.mark.parametrize("path", CIRCUITS, ids=[path.name for path in CIRCUITS])
+def test_no_internal_node_is_a_port_in_other_case(path):
+    assert port_case_clashes(path) == []
