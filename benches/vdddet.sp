@@ -31,7 +31,7 @@ XCW_in in 0 cparasitic c=40f
 
 xfree vdd 0 vddd in free freeb 0 levelshift
 xheld vdd 0 vddd in held heldb clear levelshift
-xdet vdd_det 0 vddd ib1 clear ok vdddet
+xdet vdd_det 0 vddd ib1 clear good vdddet
 
 * bias with the amplifiers' input diodes as its load
 xbias vdd 0 ib1 ib2 bias
@@ -44,12 +44,12 @@ XCW_freeb freeb 0 cparasitic c=20f
 XCW_held held 0 cparasitic c=20f
 XCW_heldb heldb 0 cparasitic c=20f
 XCW_clear clear 0 cparasitic c=50f
-XCW_ok ok 0 cparasitic c=20f
+XCW_good good 0 cparasitic c=20f
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(vddd) v(in) v(free) v(held) v(clear) v(ok) i(vdet)
+save v(vdd) v(vddd) v(in) v(free) v(held) v(clear) v(good) i(vdet)
 tran 20n 820u 0 100n
 let th = mean(v(vdd))/2
 

@@ -34,10 +34,12 @@ XCW_mcb MCB VSS cparasitic c=15f
 * amplifiers' bias gate, from which the detector takes its current.
 .subckt control VDD VSS VDDD CLK RST_N TEST POL IB R RB A AB B BB EO EOB FP FPB FN FNB M MB MC MCB
 
-* sequencer on vddd, held in reset while vddd is too low for the level shifters
-xreset RESET_N RST_N SUPPLY_OK VDDD VSS sg13g2_and2_1
+* Sequencer on vddd, held in reset while vddd is too low for the level shifters: RST_N
+* passes while the supply is good, and the detector's clear holds RESET_N low.
+XMRP RESET_N SUPPLY_GOOD RST_N VSS sg13_hv_nmos w=0.3u l=0.45u
+XMRC RESET_N CLEAR VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 xsequencer VDDD VSS CLK RESET_N TEST POL HOLDD SAMPLED FORCEPD FORCEND sequencer
-xvdddet VDD VSS VDDD IB CLEAR SUPPLY_OK vdddet
+xvdddet VDD VSS VDDD IB CLEAR SUPPLY_GOOD vdddet
 
 * requests into the vdd domain
 xlshold VDD VSS VDDD HOLDD HOLDH HOLDHB CLEAR levelshift
@@ -49,7 +51,7 @@ xphasegen VDD VSS HOLDH HOLDHB SAMPLEH SAMPLEHB FORCEPH FORCEPHB FORCENH FORCENH
 
 * long nets
 XCW_reset_n RESET_N VSS cparasitic c=10f
-XCW_supply_ok SUPPLY_OK VSS cparasitic c=10f
+XCW_supply_good SUPPLY_GOOD VSS cparasitic c=10f
 XCW_clear CLEAR VSS cparasitic c=40f
 XCW_holdd HOLDD VSS cparasitic c=40f
 XCW_sampled SAMPLED VSS cparasitic c=40f
