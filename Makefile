@@ -167,14 +167,16 @@ model-records: all
 
 # Runs outside CI. The loop bench's circuit for six cycles at tt, with ngspice's own CPU
 # time, Newton iterations and accepted time points; compare trees by runs back to back.
+# BENCHMARK=loop_benchmark_recommended runs it at the settings that the benchmark's page recommends.
+BENCHMARK ?= loop_benchmark
 BENCHMARK_OUT = build/loop-benchmark
 
 .PHONY: loop-benchmark
 
 loop-benchmark: all
-	signoff sim signoff/benchmark/benchmark.toml loop_benchmark --corner tt --out $(BENCHMARK_OUT) \
+	signoff sim signoff/benchmark/benchmark.toml $(BENCHMARK) --corner tt --out $(BENCHMARK_OUT) \
 	  > $(BENCHMARK_OUT).log 2>&1 || { tail -20 $(BENCHMARK_OUT).log; exit 1; }
 	@awk -F'= *' '/Total analysis time/ {cpu = $$2} /^Transient iterations =/ {iterations = $$2} \
 	  /^Accepted timepoints/ {points = $$2} END {if (cpu == "" || points == "") {print "error: no CPU time or time points in the run log" > "/dev/stderr"; exit 1} \
-	  printf "loop benchmark at tt: %.1f s of CPU for 6 cycles, %.2f s a cycle, %d Newton iterations, %d accepted points\n", cpu, cpu / 6, iterations, points}' \
-	  $(BENCHMARK_OUT)/spec/loop_benchmark/tt/run.log
+	  printf "$(BENCHMARK) at tt: %.1f s of CPU for 6 cycles, %.2f s a cycle, %d Newton iterations, %d accepted points\n", cpu, cpu / 6, iterations, points}' \
+	  $(BENCHMARK_OUT)/spec/$(BENCHMARK)/tt/run.log
