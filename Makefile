@@ -91,6 +91,22 @@ lvs: build/layout/sampler.gds build/layout/sampler.cdl
 layout-png: build/layout/sampler.gds
 	$(PYTHON_EXE) layout/png.py build/layout/sampler.gds doc/sampler_layout.png
 
+# Runs outside CI. The loop bench's circuit for six cycles at tt, with ngspice's own CPU
+# time, Newton iterations and accepted time points; compare trees by runs back to back.
+# BENCHMARK=loop_benchmark_recommended runs it at the settings that the benchmark's page recommends.
+BENCHMARK ?= loop_benchmark
+BENCHMARK_OUT = build/loop-benchmark
+
+.PHONY: loop-benchmark
+
+loop-benchmark: all
+	signoff sim signoff/benchmark/benchmark.toml $(BENCHMARK) --corner tt --out $(BENCHMARK_OUT) \
+	  > $(BENCHMARK_OUT).log 2>&1 || { tail -20 $(BENCHMARK_OUT).log; exit 1; }
+	@awk -F'= *' '/Total analysis time/ {cpu = $$2} /^Transient iterations =/ {iterations = $$2} \
+	  /^Accepted timepoints/ {points = $$2} END {if (cpu == "" || points == "") {print "error: no CPU time or time points in the run log" > "/dev/stderr"; exit 1} \
+	  printf "$(BENCHMARK) at tt: %.1f s of CPU for 6 cycles, %.2f s a cycle, %d Newton iterations, %d accepted points\n", cpu, cpu / 6, iterations, points}' \
+	  $(BENCHMARK_OUT)/spec/$(BENCHMARK)/tt/run.log
+
 # Runs outside CI. The crossings of the plan, each block's shortest bench and the
 # whole loop at each, and the mismatch run with 100 samples; each writes its page in doc/.
 JOBS ?= $(shell nproc)
@@ -164,19 +180,3 @@ model-records: all
 	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j $(JOBS) \
 	  --out $(MODEL_OUT)/runs > $(MODEL_OUT)/runs.log 2>&1 || true
 	$(PYTHON) -m watcap.model report $(MODEL_OUT)/runs --csv $(MODEL_OUT) --rst doc/model.rst
-
-# Runs outside CI. The loop bench's circuit for six cycles at tt, with ngspice's own CPU
-# time, Newton iterations and accepted time points; compare trees by runs back to back.
-# BENCHMARK=loop_benchmark_recommended runs it at the settings that the benchmark's page recommends.
-BENCHMARK ?= loop_benchmark
-BENCHMARK_OUT = build/loop-benchmark
-
-.PHONY: loop-benchmark
-
-loop-benchmark: all
-	signoff sim signoff/benchmark/benchmark.toml $(BENCHMARK) --corner tt --out $(BENCHMARK_OUT) \
-	  > $(BENCHMARK_OUT).log 2>&1 || { tail -20 $(BENCHMARK_OUT).log; exit 1; }
-	@awk -F'= *' '/Total analysis time/ {cpu = $$2} /^Transient iterations =/ {iterations = $$2} \
-	  /^Accepted timepoints/ {points = $$2} END {if (cpu == "" || points == "") {print "error: no CPU time or time points in the run log" > "/dev/stderr"; exit 1} \
-	  printf "$(BENCHMARK) at tt: %.1f s of CPU for 6 cycles, %.2f s a cycle, %d Newton iterations, %d accepted points\n", cpu, cpu / 6, iterations, points}' \
-	  $(BENCHMARK_OUT)/spec/$(BENCHMARK)/tt/run.log
